@@ -1,0 +1,22 @@
+loop: compensation loop step response at 10 % of full scale, code 14
+.include $ROOT/cells/vfc_integrator.sp
+.include $ROOT/cells/vfc_core.sp
+.include $ROOT/benches/drive.inc
+
+* the mid-rail reference steps 10 mV with the input stacked on it
+.param supply_start=0 mid_step=10m mid_step_time=150u
+.include $ROOT/benches/fixture.inc
+
+Vin vin_source vmid_source pwl(0 0 1u {0.1*vdd/4})
+Rin vin_source vin 1k
+
+Xdrive trim0 trim1 trim2 trim3 trim4 sel en vddl 0 vfc_drive code=14
+Xcore vin vfs vmid ibias en sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
+Xload fout_load fout vddl 0 sg13g2_buf_1
+
+.control
+save v(xcore.tri) v(xcore.fout_h) v(vdd) v(xcore.ve)
+tran 5n 400u 0 20n
+wrdata loop.txt v(xcore.tri) v(xcore.fout_h) v(vdd) v(xcore.ve)
+.endc
+.end

@@ -1,0 +1,49 @@
+"""Reading what the benches write."""
+
+import os
+
+import numpy as np
+
+from .measure import MeasurementError
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file of len(names) vectors against one scale.
+
+    Returns the scale and a dict of the vectors by name."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number row") from None
+    if not rows:
+        raise MeasurementError(f"{path}: empty")
+    width = 2 * len(names)
+    if any(len(row) != width for row in rows):
+        raise MeasurementError(f"{path}: expected {width} columns on every row")
+    table = np.array(rows)
+    scale = table[:, 0]
+    for index in range(1, len(names)):
+        if not np.array_equal(table[:, 2 * index], scale):
+            raise MeasurementError(f"{path}: vectors do not share one scale")
+    return scale, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        raise MeasurementError("SIGNOFF_DIR is not set to a folder")
+    return folder
+
+
+def report(name, value, digits=6):
+    if value is None or not np.isfinite(value):
+        raise MeasurementError(f"figure {name} is not a finite number")
+    print(f"{name} = {value:.{digits}g}")
