@@ -83,7 +83,7 @@ end
 let r1 = abs(1/mean(i(vsense)))
 let late = floor(2.85e-6/step)
 let drive = mean(v(xintegrator.xramp.in)[late,late+600] - v(xintegrator.vneg)[late,late+600])
-let c1_design = 2.5e-12*(0.75 + 14/62)
+let c1_design = 2.5e-12*(0.70 + 14/62)
 let expected = drive/(r1*c1_design)/1e6
 let mismatch = 200*(up_slope - down_slope)/(up_slope + down_slope)
 let c1 = 1e12*drive/(r1*1e6*down_slope)

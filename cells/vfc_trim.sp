@@ -2,8 +2,9 @@
 .subckt vfc_trim vneg tri vmid t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b vdd vss
 
 * fixed part
-* 0.75 C_nom = 1.875 pF from 1.5 fF/um2 of area and 0.04 fF/um of edge
-XCfix tri vneg cap_cmim w=35.3u l=35.3u
+* 0.70 C_nom = 1.75 pF from 1.5 fF/um2 of area and 0.04 fF/um of edge
+* 0.05 C_nom below the first plan, because the loop delay is longer than budgeted and tt landed near code 11
+XCfix tri vneg cap_cmim w=34.1u l=34.1u
 
 * bit 0
 * 1 identical unit of C_nom/62 = 40.3 fF, 5.13u square

@@ -1,0 +1,79 @@
+Design review
+=============
+
+Before design work the architecture was checked for faults that a concrete case could show: headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run. Each case below failed on the plan as first written. The table gives its fix and the run that covers it, with that run's result on the schematic. Results marked CI come from the sign-off run of this change (``signoff run signoff/fenrampvfc.toml``), and the others from the single-corner run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 28 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - Loop delay td acts as an offset after a full-scale calibration: T(x) = T0/x + 4 td puts mid-scale 2 td f_FS of its value high, 506 kHz at td = 6 ns, outside a ±2% of reading tolerance.
+     - high
+     - The function rows hold the mid-scale error to ±2% of full scale, in the unit of the full-scale tolerance. td is budgeted under 5 ns at tt and 7 ns at every corner.
+     - startup bench at every corner (mid_error_pct); the run at ss_hot with the code forced to the worse neighbour is not built
+     - MID_RESULT
+   * - The trim runs out at ff_cold if tt lands at code 16, and a neighbour step from code 31 would wrap to code 0.
+     - medium
+     - C_nom = 2.5 pF puts tt near code 14. The neighbour step is clamped at codes 0 and 31 in the logic. The fixed part of C1 was later cut to 0.70 C_nom, because the loop delay is longer than budgeted.
+     - startup bench at ff_cold and ss_hot printing trim_code; the logic bench at codes 0 and 31 is not built
+     - CODE_RESULT
+   * - The compensation loop cannot settle from an empty C2: the centre starts about 0.3 V low and settling ends 81 to 86 us after EN.
+     - high
+     - C2 is preset to VMID while EN is low, where the loop balances within 0.2 V at every corner, and the crossover is set near 13 kHz.
+     - startup bench at every corner (mean_settle_us)
+     - SETTLE_RESULT
+   * - An AC loop break reads the compensation loop's crossover 4 to 12 times high, because the triangle saturates the OTA.
+     - high
+     - The loop bench is a transient at 10% input with a 10 mV step of VMID, the input stacked on it, and the phase margin estimated from the overshoot of the period-averaged mean.
+     - loop bench at every corner
+     - LOOP_RESULT
+   * - The saturated OTA is a leaky integrator with a DC gain near 18, which leaves the mean about 44 mV off.
+     - medium
+     - Cascoded OTA output, DC gain above 400 with the effective transconductance. The same saturation turns a gain error e between the OTA's two output paths into a balance error of e·VDD/8, so the mirrors run at low gm/ID on 80 um2 each.
+     - fullscale bench (mean_offset_mv) and mismatch bench
+     - OFFSET_RESULT
+   * - With the fixed IBIAS a 50 MHz op-amp falls to about 34 MHz at ss_hot, and its lag alone is 5.2 ns.
+     - medium
+     - Unity-gain frequency at least 80 MHz at every corner.
+     - opamp bench (ugf_mhz), fullscale bench (td_ns)
+     - OPAMP_RESULT
+   * - The jitter estimate of a frozen ramp depends on where the noise sweep starts, 630 ps from 1 kHz and 980 ps with a 100 MOhm hold resistor.
+     - medium
+     - The held integrator's noise is weighted by the window of one period, 4 sin²(π f T), and node X's own noise is added at two crossings. The estimate must move by under 10% when the sweep start moves from 100 Hz to 10 kHz.
+     - jitter bench (jitter_start_shift_pct); unit test with white noise that expects √(S·T/2)/C
+     - JITTER_RESULT
+   * - An up-shifter sized to flip at ss_cold sticks at sf_cold, where the cross-coupled PMOS is 1.5 times stronger.
+     - medium
+     - Pull-downs of W 2u, 2.5 times the width that flips at the worse of sf_cold and ss_cold (ss_cold here), with VDDL at 1.08 V.
+     - shifters bench at every corner (up_flips); startup bench at sf_cold
+     - SHIFT_RESULT
+   * - hv gate rating exceeded at 3.6 V.
+     - medium
+     - Every device that sees the full supply at the rated length. VE stays near 1.3 V in operation and under VDD - 0.7 V with VD at ground, so it needs no separate clamp. The remaining excess at 3.6 V is to be stated in the datasheet, which is not built.
+     - startup bench at ff_cold printing the largest gate voltage of each device group
+     - GATE_RESULT
+   * - Below about 2.5% of full scale the compensation loop follows the triangle and corrupts the frequency.
+     - high
+     - Not fixed yet. The proposed fix cuts the OTA current after DONE and holds C2 while FOUT has stopped.
+     - a run at 1% input, tt, code 14 (outside CI); listed as low_input in signoff/pending
+     - 11.70 kHz where about 9.5 kHz is due, so the case holds
+   * - The core is never laid out, checked or extracted as one circuit, so a swapped wire between leaves or 25 fF of V- to TRI coupling passes every check.
+     - high
+     - Not built yet. The layout item in signoff/pending now asks for the four leaves placed and routed as one core cell, with its DRC, LVS and extraction used in the startup and model benches.
+     - none yet
+     - open, listed as layout
+   * - INL is measured at code 14, which understates the loop-delay INL at corners that calibrate to another code.
+     - medium
+     - Not fixed yet. The benches at a fixed code should run at each corner's calibrated code from the startup run.
+     - none yet; listed as calibrated_code
+     - open
+   * - A model that reads too low passes both model agreement rows, which have only a maximum.
+     - medium
+     - The model is not built yet. Its description in signoff/pending requires both figures as absolute differences and a test with a model that runs too fast and one that runs too slow.
+     - none yet
+     - open, listed as model
