@@ -11,7 +11,9 @@ Vin vin_source vmid_source pwl(0 0 1u {vdd/4} 120u {vdd/4} 120.2u {vdd/8})
 Rin vin_source vin 1k
 
 * clock and enable
-Vclk clk_source 0 pulse(0 {vddl} 0.5u 0.5n 0.5n 15.125n 31.25n)
+* 32 MHz from 0.5 us to 90 us (2864 periods), 10 us past the calibration-time limit: the logic
+* needs CLK only until DONE, and a clock held after 90 us would add a third to the run time
+Vclk clk_source 0 pulse(0 {vddl} 0.5u 0.5n 0.5n 15.125n 31.25n 2864)
 Rclk clk_source clk_drive 50
 Xclk_buffer clk clk_drive vddl 0 sg13g2_buf_1
 Ven en_source 0 pwl(0 0 2u 0 2.0005u {vddl})

@@ -1,13 +1,9 @@
 * calibration logic as a Verilator build inside d_cosim, with kit buffers at every pin
 .subckt vfc_logic clk en fout trim0 trim1 trim2 trim3 trim4 sel done vddl vss
 
-* input buffers
-Xbuf_clk clk_in clk vddl vss sg13g2_buf_1
-Xbuf_en en_in en vddl vss sg13g2_buf_1
-Xbuf_fout fout_in fout vddl vss sg13g2_buf_1
-
 * analog to digital
-Aadc [clk_in en_in fout_in] [clk_d en_d fout_d] logic_adc
+* the bridges only sense: a kit buffer drives each sensed pin (the bench's for CLK and EN, the IP's output stage for FOUT)
+Aadc [clk en fout] [clk_d en_d fout_d] logic_adc
 .model logic_adc adc_bridge in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=20p fall_delay=20p
 
 * calibration logic
