@@ -15,7 +15,8 @@ Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control
 save v(xcore.tri) v(xcore.fout_h) v(fout) v(vdd) v(vddl) v(vmid) i(vsupply)
-tran 2n 60u 0 5n
+* as fullscale (whose mean reads -0.3 mV over 30 to 40 us at tt); the mean is taken over the last 10 us
+tran 2n 45u 0 5n
 let supply = -i(vsupply)
 wrdata mismatch.txt v(xcore.tri) v(xcore.fout_h) v(fout) v(vdd) v(vddl) v(vmid) supply
 .endc

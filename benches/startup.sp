@@ -26,7 +26,8 @@ Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control
 save v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset)
-tran 2n 140u 0 5n
+* XSPICE devices set trtol from xtrtol, so this deck limits its step to 2 ns to keep the reversals safe
+tran 2n 140u 0 2n
 wrdata startup.txt v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset)
 .endc
 .end

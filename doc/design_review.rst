@@ -16,52 +16,52 @@ Before design work the architecture was checked for faults that a concrete case 
      - high
      - The function rows hold the mid-scale error to ±2% of full scale, in the unit of the full-scale tolerance. td is budgeted under 5 ns at tt and 7 ns at every corner.
      - startup bench at every corner (mid_error_pct); the run at ss_hot with the code forced to the worse neighbour is not built
-     - MID_RESULT
+     - CI: mid_error_pct -0.23 %FS at tt, from -0.78 (ff_cold) to 0.12 %FS (sf_cold) over the corners; td reads 6.2 to 10.3 ns in the fullscale bench (listed as td_budget)
    * - The trim runs out at ff_cold if tt lands at code 16, and a neighbour step from code 31 would wrap to code 0.
      - medium
      - C_nom = 2.5 pF puts tt near code 14. The neighbour step is clamped at codes 0 and 31 in the logic. The fixed part of C1 was later cut to 0.70 C_nom, because the loop delay is longer than budgeted.
      - startup bench at ff_cold and ss_hot printing trim_code; the logic bench at codes 0 and 31 is not built
-     - CODE_RESULT
+     - CI: codes 14 (tt, sf_cold), 3 (ss_hot), 4 (ss_cold) and 28 (ff_cold), so three codes of margin at each end
    * - The compensation loop cannot settle from an empty C2: the centre starts about 0.3 V low and settling ends 81 to 86 us after EN.
      - high
      - C2 is preset to VMID while EN is low, where the loop balances within 0.2 V at every corner, and the crossover is set near 13 kHz.
      - startup bench at every corner (mean_settle_us)
-     - SETTLE_RESULT
+     - CI: 15.7 to 23.6 us after EN over the corners, 20.3 us at tt (limit 80 us)
    * - An AC loop break reads the compensation loop's crossover 4 to 12 times high, because the triangle saturates the OTA.
      - high
      - The loop bench is a transient at 10% input with a 10 mV step of VMID, the input stacked on it, and the phase margin estimated from the overshoot of the period-averaged mean.
      - loop bench at every corner
-     - LOOP_RESULT
+     - CI: no overshoot at any corner, 75.1 to 75.9 deg (limit 45); an earlier run with coarse time steps read a false 31.9% overshoot at ss_hot (see the note on the startup run time)
    * - The saturated OTA is a leaky integrator with a DC gain near 18, which leaves the mean about 44 mV off.
      - medium
      - Cascoded OTA output, DC gain above 400 with the effective transconductance. The same saturation turns a gain error e between the OTA's two output paths into a balance error of e·VDD/8, so the mirrors run at low gm/ID on 80 um2 each.
      - fullscale bench (mean_offset_mv) and mismatch bench
-     - OFFSET_RESULT
+     - CI: fullscale mean -0.29 mV at tt and -2.4 to 2.0 mV over the corners; 30 mismatch samples at tt, mean with 3 sigma from -10.0 to 12.1 mV (limit ±20 mV)
    * - With the fixed IBIAS a 50 MHz op-amp falls to about 34 MHz at ss_hot, and its lag alone is 5.2 ns.
      - medium
      - Unity-gain frequency at least 80 MHz at every corner.
      - opamp bench (ugf_mhz), fullscale bench (td_ns)
-     - OPAMP_RESULT
+     - CI: unity-gain frequency 99.7 MHz (ss_hot) to 156 MHz (ss_cold), phase margin 53.1 to 65.4 deg; td 6.2 to 10.3 ns
    * - The jitter estimate of a frozen ramp depends on where the noise sweep starts, 630 ps from 1 kHz and 980 ps with a 100 MOhm hold resistor.
      - medium
      - The held integrator's noise is weighted by the window of one period, 4 sin²(π f T), and node X's own noise is added at two crossings. The estimate must move by under 10% when the sweep start moves from 100 Hz to 10 kHz.
      - jitter bench (jitter_start_shift_pct); unit test with white noise that expects √(S·T/2)/C
-     - JITTER_RESULT
+     - CI: 217 to 344 ps (limit 500 ps); moving the sweep start from 100 Hz to 10 kHz moves the estimate by 0.18 to 0.32%; the white-noise unit test passes in make unit
    * - An up-shifter sized to flip at ss_cold sticks at sf_cold, where the cross-coupled PMOS is 1.5 times stronger.
      - medium
      - Pull-downs of W 2u, 2.5 times the width that flips at the worse of sf_cold and ss_cold (ss_cold here), with VDDL at 1.08 V.
      - shifters bench at every corner (up_flips); startup bench at sf_cold
-     - SHIFT_RESULT
+     - CI: the startup bench calibrates at sf_cold (code 14, DONE at 62.1 us); the shifters bench is not run by CI, since no row uses it; it flipped at all five corners in single-corner runs of the first cut
    * - hv gate rating exceeded at 3.6 V.
      - medium
      - Every device that sees the full supply at the rated length. VE stays near 1.3 V in operation and under VDD - 0.7 V with VD at ground, so it needs no separate clamp. The remaining excess at 3.6 V is to be stated in the datasheet, which is not built.
      - startup bench at ff_cold printing the largest gate voltage of each device group
-     - GATE_RESULT
+     - CI at ff_cold: supply 3.60 V, switch gates 3.64 V, shifters 3.61 V, select 3.65 V, VE 1.43 V; above the 3.3 V rating as the tool notes say, to be stated in the datasheet
    * - Below about 2.5% of full scale the compensation loop follows the triangle and corrupts the frequency.
      - high
      - Not fixed yet. The proposed fix cuts the OTA current after DONE and holds C2 while FOUT has stopped.
-     - a run at 1% input, tt, code 14 (outside CI); listed as low_input in signoff/pending
-     - 11.70 kHz where about 9.5 kHz is due, so the case holds
+     - low_input bench at tt, code 14 (run by hand, no locked row); listed as low_input in signoff/pending
+     - 11.95 kHz where 9.99 kHz is due, with VE swinging 0.56 to 2.21 V, so the case holds
    * - The core is never laid out, checked or extracted as one circuit, so a swapped wire between leaves or 25 fF of V- to TRI coupling passes every check.
      - high
      - Not built yet. The layout item in signoff/pending now asks for the four leaves placed and routed as one core cell, with its DRC, LVS and extraction used in the startup and model benches.

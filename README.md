@@ -41,7 +41,7 @@ so an input that tracks the supply gives the same frequency at any supply. A slo
 | VFS | input | VMID + VDD/4 | full-scale calibration input |
 | VMID | input | VDD/2 | mid-rail reference |
 | IBIAS | input | 10 uA into the pin | bias current |
-| CLK | input | VDDL logic | 32 MHz reference clock |
+| CLK | input | VDDL logic | 32 MHz reference clock, needed until DONE rises; it may stop after that |
 | EN | input | VDDL logic | low holds the calibration in reset and presets C2; its rise starts calibration |
 | FOUT | output | VDDL logic | output square wave |
 | DONE | output | VDDL logic | calibration done, trim held |
@@ -49,14 +49,31 @@ so an input that tracks the supply gives the same frequency at any supply. A slo
 
 ## Results
 
-The results table is filled from the sign-off run at the end of this change.
+Figures from the sign-off run of this change, `signoff run signoff/fenrampvfc.toml` (25 December 2026, 1643 s on 8 cores, verdict SIGNOFF OPEN: every row below met, the open rows are parts not built yet). Every figure comes from the schematic (no layout is drawn yet), with the calibration logic co-simulated in the startup bench. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold.
+
+| Row | Limit | tt | Worst | Bench |
+|---|---|---|---|---|
+| fs_frequency | 0.98 to 1.02 MHz | 0.9993 MHz | 1.0075 MHz (sf_cold) | startup |
+| calibration_time | at most 80 us | 62.5 us | 67.7 us (ss_hot) | startup |
+| mean_settling | at most 80 us | 20.3 us | 23.6 us (ss_cold) | startup |
+| function_typical | -2 to 2 %FS | -0.23 %FS | (tt only) | startup |
+| function | -2 to 2 %FS | -0.23 %FS | -0.78 %FS (ff_cold) | startup |
+| inl | at most 0.5 %FS | 0.28 %FS | 0.48 %FS (ss_cold) | linearity, code 14 |
+| duty_cycle | 48 to 52 % | 49.38 % | 49.22 % (ss_hot) | fullscale, code 14 |
+| supply_current | at most 1 mA | 0.341 mA | (tt only) | fullscale, code 14 |
+| jitter | at most 500 ps | 270 ps | 344 ps (ss_hot) | jitter, estimate from .noise |
+| mean_offset | -20 to 20 mV, 3 sigma | -10.0 to 12.1 mV | (tt, 30 samples) | mismatch |
+| opamp_stability | at least 45 deg | 64.0 deg | 53.1 deg (ss_cold) | opamp |
+| loop_stability | at least 45 deg | 75.4 deg | 75.1 deg (ff_cold) | loop; no overshoot at any corner, which reads as 75 deg or more |
+
+Calibrated codes: 14 at tt and sf_cold, 3 at ss_hot, 4 at ss_cold, 28 at ff_cold. The startup bench takes 1163 s at tt and up to 1506 s (ff_cold), against an 8-minute budget (listed in `signoff/pending`). The real-number model, the logic bench, the flow, the layout, the planted faults and the datasheet are not built yet; their rows stand open in `signoff/pending`.
 
 ## Use
 
     make sim     # startup bench at the typical corner, prints its figures
     make test    # what CI runs: unit tests, then signoff run on every configuration
 
-`make tables` remakes the sizing tables in `fenrampvfc/tables/` from ngspice sweeps, and `make cosim` builds the Verilator library of the calibration logic that the benches load through d_cosim.
+`signoff sim signoff/fenrampvfc.toml low_input --corner tt` runs the oscillator at 1% of full scale, where the compensation loop still follows the triangle (listed as low_input in `signoff/pending`); no locked row uses it, so CI does not run it. `make tables` remakes the sizing tables in `fenrampvfc/tables/` from ngspice sweeps, and `make cosim` builds the Verilator library of the calibration logic that the benches load through d_cosim.
 
 The project needs the `signoff` command, which judges every bench at every corner against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list `signoff/pending`, which `make test` prints first.
 
