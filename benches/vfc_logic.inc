@@ -1,4 +1,4 @@
-* calibration logic as a Verilator build inside d_cosim, with kit buffers at every pin
+* calibration logic as a Verilator build inside d_cosim; a kit buffer drives every output pin, and the input bridges sense the pins
 .subckt vfc_logic clk en fout trim0 trim1 trim2 trim3 trim4 sel done vddl vss
 
 * analog to digital

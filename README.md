@@ -49,7 +49,7 @@ so an input that tracks the supply gives the same frequency at any supply. A slo
 
 ## Results
 
-Figures from the sign-off run of this change, `signoff run signoff/fenrampvfc.toml` (25 December 2026, 1643 s on 8 cores, verdict SIGNOFF OPEN: every row below met, the open rows are parts not built yet). Every figure comes from the schematic (no layout is drawn yet), with the calibration logic co-simulated in the startup bench. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold.
+Figures from the sign-off run of this change, `signoff run signoff/fenrampvfc.toml` (25 December 2026, 1643 s on 8 cores, verdict SIGNOFF OPEN: every row below met, the open rows are parts not built yet). `.ci/run` on a clean clone of commit 927bf88, with an empty HOME, printed the same figures in 1667 s, build and unit tests included. Every figure comes from the schematic (no layout is drawn yet), with the calibration logic co-simulated in the startup bench. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold.
 
 | Row | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
