@@ -15,17 +15,9 @@ Xcore vin vfs vmid ibias en sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vf
 Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control
-save v(xcore.fout_h) v(xcore.tri) v(xcore.ve) v(vdd)
+save v(xcore.fout_h) v(xcore.ve) v(vdd)
 tran 5n 650u 0 20n
-let half = 0.5*v(vdd)[length(v(vdd))-1]
-* frequency over the two periods between the fourth and sixth rising edges of the output
-meas tran rise4 when v(xcore.fout_h)=$&half rise=4
-meas tran rise6 when v(xcore.fout_h)=$&half rise=6
-let freq_khz = 2/(rise6 - rise4)/1e3
-meas tran ve_min min v(xcore.ve) from=300u to=650u
-meas tran ve_max max v(xcore.ve) from=300u to=650u
-echo "freq_khz = $&freq_khz"
-echo "ve_min_v = $&ve_min"
-echo "ve_max_v = $&ve_max"
+* frequency and VE range over 300 to 650 us, in the Python post
+wrdata low_input.txt v(xcore.fout_h) v(xcore.ve) v(vdd)
 .endc
 .end

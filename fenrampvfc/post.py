@@ -165,8 +165,21 @@ def jitter(folder):
     report("jitter_start_shift_pct", 100 * abs(estimates[1] - estimates[0]) / estimates[0])
 
 
+LOW_INPUT_WINDOW_S = (300e-6, 650e-6)
+
+
+def low_input(folder):
+    times, vectors = read_wrdata(os.path.join(folder, "low_input.txt"), ["fout_h", "ve", "vdd"])
+    vdd = float(np.median(vectors["vdd"][times > 10e-6]))
+    start, stop = LOW_INPUT_WINDOW_S
+    report("freq_khz", measure.frequency(times, vectors["fout_h"], vdd / 2, start, stop) / 1e3)
+    window = (times >= start) & (times <= stop)
+    report("ve_min_v", vectors["ve"][window].min())
+    report("ve_max_v", vectors["ve"][window].max())
+
+
 BENCHES = {"startup": startup, "jitter": jitter, "fullscale": fullscale, "mismatch": mismatch,
-           "linearity": linearity, "loop": loop}
+           "linearity": linearity, "loop": loop, "low_input": low_input}
 
 
 def main(argv):

@@ -87,3 +87,27 @@ def test_jitter_missing_sweep_fails(tmp_path, monkeypatch):
     write_wrdata(tmp_path / "jitter_tri.txt", np.logspace(2, 10, 81), [np.ones(81) * 1e-9])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "jitter"]) == 1
+
+
+def low_input_waveforms(hz, ve_low, ve_high):
+    times = np.linspace(0, 650e-6, 130001)
+    fout_h = np.where((times * hz) % 1.0 < 0.5, 3.3, 0.0)
+    ve = ve_low + (ve_high - ve_low) * np.where(times > 300e-6, (times * hz) % 1.0, 0.5)
+    return times, [fout_h, ve, 3.3 * np.ones_like(times)]
+
+
+@pytest.mark.parametrize("hz", [9.99e3, 12e3])
+def test_low_input_known(tmp_path, monkeypatch, capsys, hz):
+    times, columns = low_input_waveforms(hz, 0.5, 2.2)
+    write_wrdata(tmp_path / "low_input.txt", times, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "low_input"]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["freq_khz"] == pytest.approx(hz / 1e3, rel=1e-3)
+    assert got["ve_min_v"] == pytest.approx(0.5, abs=0.01)
+    assert got["ve_max_v"] == pytest.approx(2.2, abs=0.01)
+
+
+def test_low_input_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "low_input"]) == 1
