@@ -9,8 +9,8 @@ fullscale: oscillator at full scale with code 14
 Vin vin_source vmid_source pwl(0 0 1u {vdd/4})
 Rin vin_source vin 1k
 
-Xdrive trim0 trim1 trim2 trim3 trim4 sel en vddl 0 vfc_drive code=14
-Xcore vin vfs vmid ibias en sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
+Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code=14
+Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
 Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control

@@ -10,8 +10,8 @@ low_input: oscillator at 1 % of full scale, code 14 (second review of the plan, 
 Vin vin_source vmid_source pwl(0 0 1u {0.01*vdd/4})
 Rin vin_source vin 1k
 
-Xdrive trim0 trim1 trim2 trim3 trim4 sel en vddl 0 vfc_drive code=14
-Xcore vin vfs vmid ibias en sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
+Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code=14
+Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
 Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control

@@ -21,7 +21,7 @@ Ren en_source en_drive 50
 Xen_buffer en en_drive vddl 0 sg13g2_buf_1
 
 Xlogic clk en fout trim0 trim1 trim2 trim3 trim4 sel done vddl 0 vfc_logic
-Xcore vin vfs vmid ibias en sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
+Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
 Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control

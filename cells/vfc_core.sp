@@ -1,11 +1,12 @@
 * vfc_core
-.subckt vfc_core vin vfs vmid ibias en sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd vss
+.subckt vfc_core vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd vss
 
 Xbias ibias pbias vdd vss vfc_bias
 
 * logic to 3.3 V
 Xshift_sel sel sel_h sel_hb vddl vdd vss vfc_shift_up
 Xshift_en en en_h preset vddl vdd vss vfc_shift_up
+Xshift_done done done_h done_hb vddl vdd vss vfc_shift_up
 Xshift_t0 trim0 t0 t0b vddl vdd vss vfc_shift_up
 Xshift_t1 trim1 t1 t1b vddl vdd vss vfc_shift_up
 Xshift_t2 trim2 t2 t2b vddl vdd vss vfc_shift_up
