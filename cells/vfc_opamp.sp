@@ -28,10 +28,4 @@ XM7 out nbias vss vss sg13_hv_nmos w=60u l=2u ng=15 ad=20.4p as=20.4p pd=130.2u 
 XRz first comp vss rppd w=1u l=16u
 * 0.44 pF, gm1/(2 pi Cc) = 260 MHz with gm1 0.72 mS at ss_hot, for a loop crossover above 80 MHz
 XCc comp out cap_cmim w=17u l=17u
-
-* wire loads
-Cw1 tail vss 15f
-Cw2 mirror vss 10f
-Cw3 first vss 15f
-Cw4 comp vss 5f
 .ends vfc_opamp

@@ -40,12 +40,4 @@ XMd2 vmid swb vmid vss sg13_hv_nmos w=30u l=0.6u ng=3 ad=10.2p as=10.2p pd=62.04
 XMbp swb sw vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * rated length for the full VDD on the gate
 XMbn swb sw vss vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
-* wire loads
-Cw1 in vss 20f
-Cw2 drain vss 10f
-Cw3 swb vss 5f
-Cw4 r1 vss 5f
-Cw5 r2 vss 5f
-Cw6 r3 vss 5f
 .ends vfc_ramp

@@ -46,16 +46,4 @@ XM13 n4 q vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 XM14 n4 q vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XM15 fout n4 vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XM16 fout n4 vss vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
-* wire loads
-Cw1 x vss 5f
-Cw2 s vss 5f
-Cw3 n1 vss 5f
-Cw4 n2 vss 5f
-Cw5 n3 vss 5f
-Cw9 n5 vss 5f
-Cw10 n6 vss 5f
-Cw6 q vss 10f
-Cw7 n4 vss 5f
-Cw8 r6m vss 5f
 .ends vfc_schmitt

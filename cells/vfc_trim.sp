@@ -81,12 +81,4 @@ XMn4 plate4 t4 vneg vss sg13_hv_nmos w=16u l=0.6u ng=4 ad=5.44p as=5.44p pd=34.7
 XMp4 plate4 t4b vneg vdd sg13_hv_pmos w=32u l=0.5u ng=8 ad=10.88p as=10.88p pd=69.44u ps=69.44u
 * as bit 0
 XMh4 plate4 t4b vmid vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* wire loads
-Cw1 vneg vss 20f
-Cw2 plate0 vss 5f
-Cw3 plate1 vss 5f
-Cw4 plate2 vss 5f
-Cw5 plate3 vss 8f
-Cw6 plate4 vss 12f
 .ends vfc_trim
