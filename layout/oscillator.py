@@ -170,27 +170,20 @@ def capacitor(top, bottom, w, l, name):
 
 
 class Block:
-    """Rows of items stacked upward, channels and trunks built around them."""
+    """Rows of items stacked upward, with channels between them and trunks at the left.
 
-    def __init__(self, name, nets):
+    A net gets a Metal3 trunk when it is a port or reaches more than one channel;
+    `order` sets the trunks from the inside out, so that a quiet net can sit between two others.
+    """
+
+    def __init__(self, name, order=()):
         self.cell = gdstk.Cell(name)
-        self.nets = list(nets)
-        self.trunk_x = {net: -(1.0 + TRUNK_PITCH * i) for i, net in enumerate(self.nets)}
-        self.spans = {net: [] for net in self.nets}
+        self.order = list(order)
+        self.tracks = []
+        self.taps = []
         self.y = 0.0
-        self.right = 0.0
-
-    def tap_strip(self, y, x0, x1, net, well):
-        """A substrate or well tie along a row, wired to its trunk on metal1."""
-        rect(self.cell, "activ", x0, y - 0.18, x1, y + 0.18)
-        if not well:
-            rect(self.cell, "psd", x0 - 0.1, y - 0.28, x1 + 0.1, y + 0.28)
-        count = int((x1 - x0 - 0.3) / 0.5) + 1
-        for i in range(count):
-            square(self.cell, "cont", x0 + 0.15 + 0.08 + i * 0.5, y, 0.16)
-        rect(self.cell, "m1", self.trunk_x[net] - 0.2, y - 0.15, x1, y + 0.15)
-        via(self.cell, self.trunk_x[net], y, "m1", "m3")
-        self.spans[net].append(y)
+        self.left = 0.0
+        self.ports = {}
 
     def channel(self, pins, y0, upward):
         """Tracks for each net of the pins; returns the channel's far edge."""
@@ -204,9 +197,7 @@ class Block:
             track_y[net] = y0 + offset if upward else y0 - offset
         for net, y in track_y.items():
             xs = [p[1] for p in pins if p[0] == net]
-            rect(self.cell, "m2", self.trunk_x[net] - TRACK / 2, y - TRACK / 2, max(xs) + TRACK / 2, y + TRACK / 2)
-            via(self.cell, self.trunk_x[net], y, "m2", "m3")
-            self.spans[net].append(y)
+            self.tracks.append((net, y, min(xs), max(xs)))
         for net, x, y, layer, side in pins:
             width = 0.16 if layer == "m1" and side == "up" else 0.2 if layer == "m1" else TRACK
             rect(self.cell, layer, x - width / 2, y, x + width / 2, track_y[net])
@@ -222,7 +213,6 @@ class Block:
             dx = x - item.box[0]
             placed.append((item, dx))
             x = item.box[2] + dx + spacing
-        self.right = max(self.right, x)
         x1 = x - spacing
 
         down = [(n, px + dx, py, layer, side) for item, dx in placed
@@ -246,32 +236,53 @@ class Block:
         ceiling = self.channel(up, top + row_y, True)
         if tie:
             net = "vss" if kind == "nmos" else "vdd"
-            self.tap_strip(self.y + 0.4, x0 - 0.5, x1 + 0.5, net, kind == "pmos")
-            self.tap_strip(ceiling + 0.8, x0 - 0.5, x1 + 0.5, net, kind == "pmos")
+            self.taps.append((self.y + 0.4, x0 - 0.5, x1 + 0.5, net, kind == "pmos"))
+            self.taps.append((ceiling + 0.8, x0 - 0.5, x1 + 0.5, net, kind == "pmos"))
             ceiling += 1.2
             rect(self.cell, "tgo", x0 - 1.5, self.y - 0.8, x1 + 1.5, ceiling + 0.8)
             if kind == "pmos":
                 rect(self.cell, "nwell", x0 - 1.2, self.y - 0.5, x1 + 1.2, ceiling + 0.5)
         self.y = ceiling + 3.0
 
-    def finish(self, ports, bottom=None):
-        """Trunks from their lowest to highest tap, ports labelled on them."""
-        floor = min(min(v) for v in self.spans.values() if v) - 1.0 if bottom is None else bottom
-        for net in self.nets:
-            ys = self.spans[net]
-            if not ys:
-                continue
-            x = self.trunk_x[net]
-            low = floor if net in ports else min(ys)
-            rect(self.cell, "m3", x - TRUNK / 2, low - TRUNK / 2, x + TRUNK / 2, max(ys) + TRUNK / 2)
+    def finish(self, ports):
+        """Trunks, tracks and ties; ports are labelled at the foot of their trunks."""
+        levels = {}
+        for net, y, _, _ in self.tracks:
+            levels.setdefault(net, set()).add(y)
+        for y, _, _, net, _ in self.taps:
+            levels.setdefault(net, set()).add(y)
+        trunked = [n for n in self.order if n in levels and (n in ports or len(levels[n]) > 1)]
+        trunked += [n for n in levels if n not in trunked and (n in ports or len(levels[n]) > 1)]
+        trunk_x = {net: -(1.0 + TRUNK_PITCH * i) for i, net in enumerate(trunked)}
+        floor = min(min(v) for v in levels.values()) - 1.0
+
+        for net, y, x0, x1 in self.tracks:
+            if net in trunk_x:
+                x0 = trunk_x[net]
+                via(self.cell, x0, y, "m2", "m3")
+            rect(self.cell, "m2", x0 - TRACK / 2, y - TRACK / 2, x1 + TRACK / 2, y + TRACK / 2)
+
+        for y, x0, x1, net, well in self.taps:
+            rect(self.cell, "activ", x0, y - 0.18, x1, y + 0.18)
+            if not well:
+                rect(self.cell, "psd", x0 - 0.1, y - 0.28, x1 + 0.1, y + 0.28)
+            for i in range(int((x1 - x0 - 0.38) / 0.5) + 1):
+                square(self.cell, "cont", x0 + 0.23 + i * 0.5, y, 0.16)
+            rect(self.cell, "m1", trunk_x[net] - 0.2, y - 0.15, x1, y + 0.15)
+            via(self.cell, trunk_x[net], y, "m1", "m3")
+
+        for net, x in trunk_x.items():
+            low = floor if net in ports else min(levels[net])
+            rect(self.cell, "m3", x - TRUNK / 2, low - TRUNK / 2, x + TRUNK / 2, max(levels[net]) + TRUNK / 2)
             if net in ports:
                 label(self.cell, "m3", x, low, net)
+                self.ports[net] = (x, low)
+        self.left = min(trunk_x.values()) - TRUNK
         return self.cell
 
 
 def opamp():
-    nets = ["vss", "vdd", "nbias", "tail", "inp", "inn", "mirror", "first", "out", "comp"]
-    block = Block("vfc_opamp", nets)
+    block = Block("vfc_opamp", ["vss", "vdd", "nbias", "tail", "inp", "inn", "mirror", "first", "out", "comp"])
 
     # tail and second-stage sinks
     block.row([mos("nmosHV", "tail", "nbias", "vss", 40, 2, 10, "m5"),
@@ -296,16 +307,125 @@ def opamp():
     # miller compensation
     block.row([resistor("first", "comp", 1, 16, "rz"), capacitor("comp", "out", 17, 17, "cc")], spacing=3.0)
 
-    return block.finish(["inp", "inn", "out", "nbias", "vdd", "vss"])
+    block.finish(["inp", "inn", "out", "nbias", "vdd", "vss"])
+    return block
+
+
+def macro(block, nets):
+    """A finished block as an item, its port trunks reaching the channel below."""
+    (x0, y0), (x1, y1) = block.cell.bounding_box()
+    pins = [(nets[port], x, y, "m3", "down") for port, (x, y) in block.ports.items()]
+    return Item(block.cell, pins, (x0, y0, x1, y1))
+
+
+def common_centroid(pattern, units, w, l, name):
+    """Resistor units in the order of `pattern`, each letter a (bottom, top) pair of `units`."""
+    items = [resistor("vss", "vss", w, l, name + "_dummy")]
+    taken = {}
+    for letter in pattern:
+        index = taken.get(letter, 0)
+        taken[letter] = index + 1
+        bottom, top = units[letter][index]
+        items.append(resistor(bottom, top, w, l, f"{name}_{letter.lower()}"))
+    items.append(resistor("vss", "vss", w, l, name + "_dummy"))
+    return items
+
+
+TRIM_MAP = ["D43 34D",
+            "424 424",
+            "340 143",
+            "341 D43",
+            "424 424",
+            "D43 34D"]
+
+
+def oscillator(amplifier):
+    order = ["vneg", "vss", "tri", "vdd", "vpos", "vmid", "sw", "swb", "ve", "x", "q"]
+    block = Block("vfc_oscillator", order)
+    hv_n, hv_p = "nmosHV", "pmosHV"
+
+    # ramp: input select, switch with its half-size dummies, dummy drive
+    block.row([mos(hv_n, "vfs", "sel", "in", 40, 0.6, 4, "mfn"),
+               mos(hv_n, "vin", "selb", "in", 40, 0.6, 4, "min"),
+               mos(hv_n, "drain", "swb", "drain", 30, 0.6, 3, "md1"),
+               mos(hv_n, "drain", "sw", "vmid", 60, 0.6, 6, "m1"),
+               mos(hv_n, "vmid", "swb", "vmid", 30, 0.6, 3, "md2"),
+               mos(hv_n, "swb", "sw", "vss", 2, 0.6, 1, "mbn")], "nmos")
+    block.row([mos(hv_p, "vfs", "selb", "in", 80, 0.5, 8, "mfp"),
+               mos(hv_p, "vin", "sel", "in", 80, 0.5, 8, "mip"),
+               mos(hv_p, "swb", "sw", "vdd", 4, 0.5, 1, "mbp")], "pmos")
+
+    # trim switches, unit gate widths of 1 um and 2 um
+    switches_n, switches_p = [], []
+    for bit in range(5):
+        units = 2 ** bit
+        plate, on, off = f"plate{bit}", f"t{bit}", f"t{bit}b"
+        switches_n.append(mos(hv_n, plate, on, "vneg", units, 0.6, max(1, units // 4), f"mn{bit}"))
+        switches_n.append(mos(hv_n, plate, off, "vmid", 1, 0.6, 1, f"mh{bit}"))
+        switches_p.append(mos(hv_p, plate, off, "vneg", 2 * units, 0.5, max(1, units // 2), f"mp{bit}"))
+    block.row(switches_n, "nmos")
+    block.row(switches_p, "pmos")
+
+    # schmitt trigger
+    block.row([mos(hv_n, "n1", "x", "s", 4, 0.6, 1, "m3"),
+               mos(hv_n, "s", "ve", "vss", 4, 0.6, 1, "m4"),
+               mos(hv_n, "n2", "n1", "vss", 0.5, 0.6, 1, "m6"),
+               mos(hv_n, "n3", "n2", "vss", 1.5, 0.6, 1, "m8"),
+               mos(hv_n, "n5", "n3", "vss", 3, 0.6, 1, "m10"),
+               mos(hv_n, "sw", "n5", "vss", 6, 0.6, 1, "m12"),
+               mos(hv_n, "n6", "n5", "vss", 4, 0.6, 1, "m18"),
+               mos(hv_n, "q", "n6", "vss", 16, 0.6, 4, "m20"),
+               mos(hv_n, "n4", "q", "vss", 1, 0.6, 1, "m14"),
+               mos(hv_n, "fout", "n4", "vss", 2, 0.6, 1, "m16")], "nmos")
+    block.row([mos(hv_p, "n1", "x", "vdd", 4, 0.5, 1, "m2"),
+               mos(hv_p, "n2", "n1", "vdd", 1, 0.5, 1, "m5"),
+               mos(hv_p, "n3", "n2", "vdd", 4, 0.5, 1, "m7"),
+               mos(hv_p, "n5", "n3", "vdd", 6, 0.5, 1, "m9"),
+               mos(hv_p, "sw", "n5", "vdd", 16, 0.5, 2, "m11"),
+               mos(hv_p, "n6", "n5", "vdd", 12, 0.5, 2, "m17"),
+               mos(hv_p, "q", "n6", "vdd", 48, 0.5, 8, "m19"),
+               mos(hv_p, "n4", "q", "vdd", 2, 0.5, 1, "m13"),
+               mos(hv_p, "fout", "n4", "vdd", 4, 0.5, 1, "m15")], "pmos")
+
+    # ramp and hysteresis resistors in common centroid, dummies at the ends
+    ramp_unit = 97.04
+    block.row(common_centroid("ABA", {"A": [("in", "r1"), ("r1", "vneg")], "B": [("drain", "vneg")]},
+                              1, ramp_unit, "r1r4")
+              + common_centroid("ABBA", {"A": [("in", "r2"), ("r2", "vpos")], "B": [("r3", "vpos"), ("vmid", "r3")]},
+                                1, ramp_unit, "r2r3")
+              + common_centroid("ABA", {"A": [("r6m", "x"), ("q", "r6m")], "B": [("tri", "x")]},
+                                1, 78, "r5r6"), spacing=1.5)
+
+    # trim units with a ring of dummies, fixed part and ve bypass beside them
+    ring = ["D" * 8] + ["D" + line.replace(" ", "") + "D" for line in TRIM_MAP] + ["D" * 8]
+    for line in ring:
+        units = []
+        for code in line:
+            if code == "D":
+                units.append(capacitor("vss", "vss", 5.13, 5.13, "cdummy"))
+            else:
+                units.append(capacitor("tri", f"plate{code}", 5.13, 5.13, f"c{code}"))
+        block.row(units, spacing=2.0)
+    block.row([capacitor("tri", "vneg", 34.1, 34.1, "cfix"), capacitor("ve", "vss", 36.5, 36.5, "cve")], spacing=4.0)
+
+    # op-amp
+    block.row([macro(amplifier, {"inp": "vpos", "inn": "vneg", "out": "tri", "nbias": "nbias",
+                                 "vdd": "vdd", "vss": "vss"})])
+
+    block.finish(["vin", "vfs", "sel", "selb", "vmid", "tri", "ve", "fout", "t0", "t0b", "t1", "t1b",
+                  "t2", "t2b", "t3", "t3b", "t4", "t4b", "nbias", "vdd", "vss"])
+    return block
 
 
 def main():
     outdir = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(outdir, exist_ok=True)
-    cell = opamp()
-    library = gdstk.Library("vfc", unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    library.write_gds(os.path.join(outdir, "vfc_opamp.gds"))
+    amplifier = opamp()
+    core = oscillator(amplifier)
+    for block in (amplifier, core):
+        library = gdstk.Library("vfc", unit=1e-6, precision=1e-9)
+        library.add(block.cell, *block.cell.dependencies(True))
+        library.write_gds(os.path.join(outdir, block.cell.name + ".gds"))
 
 
 if __name__ == "__main__":
