@@ -182,8 +182,10 @@ class Block:
         self.tracks = []
         self.taps = []
         self.y = 0.0
-        self.left = 0.0
+        self.right = 0.0
         self.ports = {}
+        self.pin_x = {}
+        self.bands = []
 
     def channel(self, pins, y0, upward):
         """Tracks for each net of the pins; returns the channel's far edge."""
@@ -198,6 +200,7 @@ class Block:
         for net, y in track_y.items():
             xs = [p[1] for p in pins if p[0] == net]
             self.tracks.append((net, y, min(xs), max(xs)))
+            self.pin_x.setdefault(net, []).extend(xs)
         for net, x, y, layer, side in pins:
             width = 0.16 if layer == "m1" and side == "up" else 0.2 if layer == "m1" else TRACK
             rect(self.cell, layer, x - width / 2, y, x + width / 2, track_y[net])
@@ -214,6 +217,8 @@ class Block:
             placed.append((item, dx))
             x = item.box[2] + dx + spacing
         x1 = x - spacing
+        self.right = max(self.right, x1)
+        start = self.y
 
         down = [(n, px + dx, py, layer, side) for item, dx in placed
                 for n, px, py, layer, side in item.pins if side == "down"]
@@ -242,6 +247,8 @@ class Block:
             rect(self.cell, "tgo", x0 - 1.5, self.y - 0.8, x1 + 1.5, ceiling + 0.8)
             if kind == "pmos":
                 rect(self.cell, "nwell", x0 - 1.2, self.y - 0.5, x1 + 1.2, ceiling + 0.5)
+        if any(pin[3] == "m3" for pin in down + up):
+            self.bands.append((start - 1.0, ceiling + 1.0))
         self.y = ceiling + 3.0
 
     def finish(self, ports):
@@ -253,13 +260,30 @@ class Block:
             levels.setdefault(net, set()).add(y)
         trunked = [n for n in self.order if n in levels and (n in ports or len(levels[n]) > 1)]
         trunked += [n for n in levels if n not in trunked and (n in ports or len(levels[n]) > 1)]
-        trunk_x = {net: -(1.0 + TRUNK_PITCH * i) for i, net in enumerate(trunked)}
+        # a net that stays among the transistor rows gets its trunk over them, near its pins
+        trunk_x, local = {}, []
+        for net in trunked:
+            low, high = min(levels[net]), max(levels[net])
+            if net in ports or net not in self.pin_x or any(low < b1 and high > b0 for b0, b1 in self.bands):
+                continue
+            xs = sorted(self.pin_x[net])
+            target = round(xs[len(xs) // 2] / TRUNK_PITCH)
+            for step in range(200):
+                slot = target + (step + 1) // 2 * (1 if step % 2 else -1)
+                x = slot * TRUNK_PITCH
+                if 1.0 < x < self.right and all(
+                        slot != other or high + 1.0 < b0 or low - 1.0 > b1 for other, b0, b1 in local):
+                    local.append((slot, low, high))
+                    trunk_x[net] = x
+                    break
+        for i, net in enumerate(n for n in trunked if n not in trunk_x):
+            trunk_x[net] = -(1.0 + TRUNK_PITCH * i)
         floor = min(min(v) for v in levels.values()) - 1.0
 
         for net, y, x0, x1 in self.tracks:
             if net in trunk_x:
-                x0 = trunk_x[net]
-                via(self.cell, x0, y, "m2", "m3")
+                x0, x1 = min(x0, trunk_x[net]), max(x1, trunk_x[net])
+                via(self.cell, trunk_x[net], y, "m2", "m3")
             rect(self.cell, "m2", x0 - TRACK / 2, y - TRACK / 2, x1 + TRACK / 2, y + TRACK / 2)
 
         for y, x0, x1, net, well in self.taps:
@@ -277,7 +301,6 @@ class Block:
             if net in ports:
                 label(self.cell, "m3", x, low, net)
                 self.ports[net] = (x, low)
-        self.left = min(trunk_x.values()) - TRUNK
         return self.cell
 
 
