@@ -132,7 +132,11 @@ def check_spacing(layout, cell, metals, rule, layer, space, width, run):
     # opening by half the width, and the run must exceed the limit
     half = round(width / 2 / dbu)
     wide = metal.sized(-half).sized(half)
-    pairs = metal.separation_check(wide, round(space / dbu), False, db.Metrics.Euclidian, None, round(run / dbu) + 1, None)
+
+    # shielding is off because the wide part lies on the metal itself, and
+    # its own edges would otherwise hide the space between two wide lines
+    pairs = metal.separation_check(wide, round(space / dbu), False, db.Metrics.Euclidian, None,
+                                   round(run / dbu) + 1, None, False)
 
     # each pair between two wide lines comes twice, once from either side
     seen = set()
