@@ -6,6 +6,7 @@ CONFIG := signoff/fenrampvfc.toml
 all: cosim
 
 include flow/cosim.mk
+include layout/rules.mk
 
 tables:
 	$(PYTHON) -m fenrampvfc.tables fenrampvfc/tables
