@@ -12,6 +12,7 @@ PSD = (14, 0)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
 DIGISUB = (60, 0)
+IND = (27, 0)
 METALS = {
     "Metal1": (8, 0),
     "Metal2": (10, 0),
@@ -31,6 +32,9 @@ for number in range(2, 6):
         (f"M{number}.f", f"Metal{number}", 0.6, 10.0, 10.0),
     ]
 SPACING_RULES.append(("TM2.bR", "TopMetal2", 5.0, 5.0, 50.0))
+
+# an inductor's own TopMetal2 turns are not wide lines to TM2.bR, as in the deck
+WIDE_EXCLUDED = {"TM2.bR": IND}
 
 
 class RuleError(Exception):
@@ -131,7 +135,10 @@ def check_spacing(layout, cell, metals, rule, layer, space, width, run):
     # same construction as the deck: the wide part is what survives an
     # opening by half the width, and the run must exceed the limit
     half = round(width / 2 / dbu)
-    wide = metal.sized(-half).sized(half)
+    wide = metal
+    if rule in WIDE_EXCLUDED:
+        wide = metal - flat_region(layout, cell, WIDE_EXCLUDED[rule])
+    wide = wide.sized(-half).sized(half)
 
     # shielding is off because the wide part lies on the metal itself, and
     # its own edges would otherwise hide the space between two wide lines

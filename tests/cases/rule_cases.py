@@ -8,6 +8,7 @@ import gdstk
 ACTIV = (1, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+IND = (27, 0)
 METALS = {
     "Metal1": (8, 0),
     "Metal2": (10, 0),
@@ -85,6 +86,7 @@ def spacing_cases():
         Case("tm2_space_ok", metal_pair("TopMetal2", 6, 5, 60, 2)),
         Case("tm2_narrow_ok", metal_pair("TopMetal2", 5, 4, 60, 2)),
         Case("tm2_run_ok", metal_pair("TopMetal2", 6, 4, 60, 2, 50)),
+        Case("tm2_inductor_ok", metal_pair("TopMetal2", 6, 4, 60, 2) + [box(IND, -1, -1, 61, 13)]),
         Case("metal1_only", [box(METALS["Metal1"], 0, 0, 5, 0.16)], set(), ["no Metal2 in the layout, passes"]),
     ]
     for number in range(2, 6):
