@@ -5,7 +5,8 @@ import sys
 
 import klayout.db as db
 
-# layers as the kit's KLayout DRC deck defines them (layer definitions)
+# layers as in the layer definitions of the kit's KLayout DRC deck, whose
+# metal numbers agree with the kit's layer map
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
@@ -22,9 +23,11 @@ METALS = {
     "TopMetal2": (134, 0),
 }
 
-# limits from the deck's default rule values, read as in its tables
+# limits from the deck's default rule values, applied as in its tables
 # 5.16 Metal1, 5.17 Metaln, 5.25 TopMetal2 and 7.2 Latch-up
 LU_B_DISTANCE = 20.0
+
+# rule, layer, space, width, run in um
 SPACING_RULES = [("M1.e", "Metal1", 0.22, 0.3, 1.0), ("M1.f", "Metal1", 0.6, 10.0, 10.0)]
 for number in range(2, 6):
     SPACING_RULES += [
