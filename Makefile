@@ -7,6 +7,7 @@ all: cosim
 
 include flow/cosim.mk
 include layout/layout.mk
+include layout/rules.mk
 
 tables:
 	$(PYTHON) -m fenrampvfc.tables fenrampvfc/tables
