@@ -251,8 +251,11 @@ class Block:
             self.bands.append((start - 1.0, ceiling + 1.0))
         self.y = ceiling + 3.0
 
-    def finish(self, ports):
-        """Trunks, tracks and ties; ports are labelled at the foot of their trunks."""
+    def finish(self, ports, feet=False):
+        """Trunks, tracks and ties, ports labelled on their trunks.
+
+        With `feet` the port trunks reach the block's lower edge, where the level above joins them.
+        """
         levels = {}
         for net, y, _, _ in self.tracks:
             levels.setdefault(net, set()).add(y)
@@ -296,7 +299,7 @@ class Block:
             via(self.cell, trunk_x[net], y, "m1", "m3")
 
         for net, x in trunk_x.items():
-            low = floor if net in ports else min(levels[net])
+            low = floor if feet and net in ports else min(levels[net])
             rect(self.cell, "m3", x - TRUNK / 2, low - TRUNK / 2, x + TRUNK / 2, max(levels[net]) + TRUNK / 2)
             if net in ports:
                 label(self.cell, "m3", x, low, net)
@@ -330,7 +333,7 @@ def opamp():
     # miller compensation
     block.row([resistor("first", "comp", 1, 16, "rz"), capacitor("comp", "out", 17, 17, "cc")], spacing=3.0)
 
-    block.finish(["inp", "inn", "out", "nbias", "vdd", "vss"])
+    block.finish(["inp", "inn", "out", "nbias", "vdd", "vss"], feet=True)
     return block
 
 
@@ -367,28 +370,6 @@ def oscillator(amplifier):
     block = Block("vfc_oscillator", order)
     hv_n, hv_p = "nmosHV", "pmosHV"
 
-    # ramp: input select, switch with its half-size dummies, dummy drive
-    block.row([mos(hv_n, "vfs", "sel", "in", 40, 0.6, 4, "mfn"),
-               mos(hv_n, "vin", "selb", "in", 40, 0.6, 4, "min"),
-               mos(hv_n, "drain", "swb", "drain", 30, 0.6, 3, "md1"),
-               mos(hv_n, "drain", "sw", "vmid", 60, 0.6, 6, "m1"),
-               mos(hv_n, "vmid", "swb", "vmid", 30, 0.6, 3, "md2"),
-               mos(hv_n, "swb", "sw", "vss", 2, 0.6, 1, "mbn")], "nmos")
-    block.row([mos(hv_p, "vfs", "selb", "in", 80, 0.5, 8, "mfp"),
-               mos(hv_p, "vin", "sel", "in", 80, 0.5, 8, "mip"),
-               mos(hv_p, "swb", "sw", "vdd", 4, 0.5, 1, "mbp")], "pmos")
-
-    # trim switches, unit gate widths of 1 um and 2 um
-    switches_n, switches_p = [], []
-    for bit in range(5):
-        units = 2 ** bit
-        plate, on, off = f"plate{bit}", f"t{bit}", f"t{bit}b"
-        switches_n.append(mos(hv_n, plate, on, "vneg", units, 0.6, max(1, units // 4), f"mn{bit}"))
-        switches_n.append(mos(hv_n, plate, off, "vmid", 1, 0.6, 1, f"mh{bit}"))
-        switches_p.append(mos(hv_p, plate, off, "vneg", 2 * units, 0.5, max(1, units // 2), f"mp{bit}"))
-    block.row(switches_n, "nmos")
-    block.row(switches_p, "pmos")
-
     # schmitt trigger
     block.row([mos(hv_n, "n1", "x", "s", 4, 0.6, 1, "m3"),
                mos(hv_n, "s", "ve", "vss", 4, 0.6, 1, "m4"),
@@ -419,7 +400,36 @@ def oscillator(amplifier):
               + common_centroid("ABA", {"A": [("r6m", "x"), ("q", "r6m")], "B": [("tri", "x")]},
                                 1, 78, "r5r6"), spacing=1.5)
 
-    # trim units with a ring of dummies, fixed part and ve bypass beside them
+    # ramp: input select, switch with its half-size dummies, dummy drive
+    block.row([mos(hv_n, "vfs", "sel", "in", 40, 0.6, 4, "mfn"),
+               mos(hv_n, "vin", "selb", "in", 40, 0.6, 4, "min"),
+               mos(hv_n, "drain", "swb", "drain", 30, 0.6, 3, "md1"),
+               mos(hv_n, "drain", "sw", "vmid", 60, 0.6, 6, "m1"),
+               mos(hv_n, "vmid", "swb", "vmid", 30, 0.6, 3, "md2"),
+               mos(hv_n, "swb", "sw", "vss", 2, 0.6, 1, "mbn")], "nmos")
+    block.row([mos(hv_p, "vfs", "selb", "in", 80, 0.5, 8, "mfp"),
+               mos(hv_p, "vin", "sel", "in", 80, 0.5, 8, "mip"),
+               mos(hv_p, "swb", "sw", "vdd", 4, 0.5, 1, "mbp")], "pmos")
+
+    # trim switches, unit gate widths of 1 um and 2 um
+    switches_n, switches_p = [], []
+    for bit in range(5):
+        units = 2 ** bit
+        plate, on, off = f"plate{bit}", f"t{bit}", f"t{bit}b"
+        switches_n.append(mos(hv_n, plate, on, "vneg", units, 0.6, max(1, units // 4), f"mn{bit}"))
+        switches_n.append(mos(hv_n, plate, off, "vmid", 1, 0.6, 1, f"mh{bit}"))
+        switches_p.append(mos(hv_p, plate, off, "vneg", 2 * units, 0.5, max(1, units // 2), f"mp{bit}"))
+    block.row(switches_n, "nmos")
+    block.row(switches_p, "pmos")
+
+    # fixed part of C1 and the ve bypass
+    block.row([capacitor("tri", "vneg", 34.1, 34.1, "cfix"), capacitor("ve", "vss", 36.5, 36.5, "cve")], spacing=4.0)
+
+    # op-amp
+    block.row([macro(amplifier, {"inp": "vpos", "inn": "vneg", "out": "tri", "nbias": "nbias",
+                                 "vdd": "vdd", "vss": "vss"})])
+
+    # trim units with a ring of dummies
     ring = ["D" * 8] + ["D" + line.replace(" ", "") + "D" for line in TRIM_MAP] + ["D" * 8]
     for line in ring:
         units = []
@@ -429,11 +439,6 @@ def oscillator(amplifier):
             else:
                 units.append(capacitor("tri", f"plate{code}", 5.13, 5.13, f"c{code}"))
         block.row(units, spacing=2.0)
-    block.row([capacitor("tri", "vneg", 34.1, 34.1, "cfix"), capacitor("ve", "vss", 36.5, 36.5, "cve")], spacing=4.0)
-
-    # op-amp
-    block.row([macro(amplifier, {"inp": "vpos", "inn": "vneg", "out": "tri", "nbias": "nbias",
-                                 "vdd": "vdd", "vss": "vss"})])
 
     block.finish(["vin", "vfs", "sel", "selb", "vmid", "tri", "ve", "fout", "t0", "t0b", "t1", "t1b",
                   "t2", "t2b", "t3", "t3b", "t4", "t4b", "nbias", "vdd", "vss"])
