@@ -1,9 +1,8 @@
-"""Draw the oscillator core of fenrampvfc on IHP SG13G2.
+"""Oscillator core of fenrampvfc and its op-amp, on the kit's PCells.
 
-Devices come from the kit's PCells, made one at a time through KLayout's Python.
-Every block is a stack of device rows. Each device terminal runs on a vertical
-stub into the routing channel below or above its row, where each net has a
-Metal2 track. The tracks end on Metal3 trunks at the block's left edge, one a net.
+Each block is a stack of device rows. Every terminal runs on a vertical stub into
+the channel below or above its row, where each net has a Metal2 track, and
+Metal3 trunks join the tracks of a net.
 
 Usage: python3 layout/oscillator.py OUTDIR
 """
