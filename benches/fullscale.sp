@@ -1,19 +1,21 @@
-fullscale: oscillator at full scale with code 14
+fullscale: oscillator at full scale at the corner's calibrated code
 .include $ROOT/cells/vfc_integrator.sp
 .include $ROOT/cells/vfc_core.sp
 .include $ROOT/benches/drive.inc
 
-.param supply_start=0 mid_step=0 mid_step_time=1
+.param supply_start=0 mid_step=0 mid_step_time=1 code=14
 .include $ROOT/benches/fixture.inc
 
 Vin vin_source vmid_source pwl(0 0 1u {vdd/4})
 Rin vin_source vin 1k
 
-Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code=14
+Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code={code}
 Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
 Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control
+.include $ROOT/benches/code_search.inc
+
 save v(xcore.tri) v(xcore.fout_h) v(fout) v(vdd) v(vddl) v(vmid) i(vsupply)
 tran 2n 40u 0 5n
 let supply = -i(vsupply)
