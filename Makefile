@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/fenrampvfc.toml
+DRAWN_CONFIGS := signoff/vfc_opamp.toml signoff/vfc_oscillator.toml
 
 .PHONY: all tables unit sim test clean
 
@@ -15,12 +16,12 @@ tables:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-sim: cosim
+sim: cosim extracted
 	signoff sim $(CONFIG) startup --corner tt
 
-test: cosim unit
+test: cosim extracted unit rules
 	cat signoff/pending
-	signoff run $(CONFIG)
+	for config in $(DRAWN_CONFIGS) $(CONFIG); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -1,5 +1,4 @@
 fullscale: oscillator at full scale at the corner's calibrated code
-.include $ROOT/cells/vfc_integrator.sp
 .include $ROOT/cells/vfc_core.sp
 .include $ROOT/benches/drive.inc
 

@@ -1,25 +1,19 @@
-jitter: noise of the held integrator and of node X at full scale, code 14
-.param supply_start=1 mid_step=0 mid_step_time=1
+jitter: noise of the held integrator and of node X at full scale, at the corner's calibrated code
+.include $ROOT/cells/vfc_core.sp
+.include $ROOT/benches/drive.inc
+
+.param supply_start=1 mid_step=0 mid_step_time=1 code=14 search_supply=1 hold=1u
 .include $ROOT/benches/fixture.inc
 
 Vin vin_source vmid_source dc {vdd/4} ac 1
 Rin vin_source vin 1k
 
-* select and trim levels as the shifters give them, code 14
+* select level as the shifter gives it
 Vlow low 0 0
 Vhigh high 0 {vdd}
 Rsel low sel_h 1k
 Rselb high sel_hb 1k
-Rt0 low t0 1k
-Rt0b high t0b 1k
-Rt1 high t1 1k
-Rt1b low t1b 1k
-Rt2 high t2 1k
-Rt2b low t2b 1k
-Rt3 high t3 1k
-Rt3b low t3b 1k
-Rt4 low t4 1k
-Rt4b high t4b 1k
+.include $ROOT/benches/code_levels.inc
 
 * M1 held off, so the ramp and the Schmitt trigger share no loop at the operating point
 Rsw low m1_gate 1k
@@ -33,22 +27,40 @@ Xopamp vpos vneg tri ibias vdd 0 vfc_opamp
 Xramp vin vfs sel_h sel_hb m1_gate vmid vneg vpos vdd 0 vfc_ramp
 Xtrim vneg tri vmid t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b vdd 0 vfc_trim
 Xschmitt tri ve sw fout_h vdd 0 vfc_schmitt
-Xdown fout_h fout vddl 0 vfc_shift_down
+Xdown fout_h fout_held vddl 0 vfc_shift_down
 Csw sw 0 120f
 
 * the ramp is held by an inductor across C1: it gives the op-amp its DC feedback,
-* adds no noise, and resonates with C1 near 3 Hz, below the sweep
-Lhold tri vneg 1e9
+* adds no noise, and at 1e9 H resonates with C1 near 3 Hz, below the sweep; during the code
+* search's transients it is small, because a 1e9 H choke leaves the op-amp open at the first step
+Lhold tri vneg {hold}
+
+* code search on a whole core with sources of its own, unpowered for the noise analysis
+.subckt jitter_search fout params: vdd=3.3 vddl=1.2 supply_start=0 code=14
+.include $ROOT/benches/fixture.inc
+Vin vin_source vmid_source pwl(0 0 1u {vdd/4})
+Rin vin_source vin 1k
+Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code={code}
+Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
+Xload fout_load fout vddl 0 sg13g2_buf_1
+.ends jitter_search
+Xsearch fout jitter_search vdd={vdd*search_supply} vddl={vddl*search_supply} code={code}
 
 .control
+.include $ROOT/benches/code_search.inc
+alterparam search_supply = 0
+alterparam hold = 1e9
+reset
+
 op
 let supply = v(vdd)
 wrdata jitter_vdd.txt supply
 noise v(tri) Vin dec 40 100 10g
-setplot noise1
+* the spectrum is the plot before the integrated noise, whatever the count of earlier analyses
+setplot previous
 wrdata jitter_tri.txt onoise_spectrum
 noise v(xschmitt.x) Vin dec 40 100 10g
-setplot noise3
+setplot previous
 wrdata jitter_node.txt onoise_spectrum
 .endc
 .end

@@ -1,9 +1,8 @@
-linearity: frequency at 100, 75, 50, 25 and 10 % of full scale, code 14
-.include $ROOT/cells/vfc_integrator.sp
+linearity: frequency at 100, 75, 50, 25 and 10 % of full scale at the corner's calibrated code
 .include $ROOT/cells/vfc_core.sp
 .include $ROOT/benches/drive.inc
 
-.param supply_start=0 mid_step=0 mid_step_time=1
+.param supply_start=0 mid_step=0 mid_step_time=1 code=14
 .include $ROOT/benches/fixture.inc
 
 * each step ends three periods after the compensation has settled
@@ -11,11 +10,13 @@ Vin vin_source vmid_source pwl(0 0 1u {vdd/4} 16u {vdd/4} 16.1u {0.75*vdd/4} 26u
 + 40u {0.5*vdd/4} 40.1u {0.25*vdd/4} 64u {0.25*vdd/4} 64.1u {0.1*vdd/4})
 Rin vin_source vin 1k
 
-Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code=14
+Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code={code}
 Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
 Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control
+.include $ROOT/benches/code_search.inc
+
 save v(xcore.fout_h) v(vdd)
 tran 2n 124u 0 5n
 wrdata linearity.txt v(xcore.fout_h) v(vdd)

@@ -1,5 +1,4 @@
 loop: compensation loop step response at 10 % of full scale, code 14
-.include $ROOT/cells/vfc_integrator.sp
 .include $ROOT/cells/vfc_core.sp
 .include $ROOT/benches/drive.inc
 

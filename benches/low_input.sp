@@ -1,5 +1,4 @@
 low_input: oscillator at 1 % of full scale, code 14 (second review of the plan, case 1)
-.include $ROOT/cells/vfc_integrator.sp
 .include $ROOT/cells/vfc_core.sp
 .include $ROOT/benches/drive.inc
 

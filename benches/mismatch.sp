@@ -1,5 +1,4 @@
 mismatch: triangle mean at full scale, code 14, one mismatch sample
-.include $ROOT/cells/vfc_integrator.sp
 .include $ROOT/cells/vfc_core.sp
 .include $ROOT/benches/drive.inc
 

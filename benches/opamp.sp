@@ -1,5 +1,10 @@
 fenrampvfc integrator op-amp loop gain
 
+* the ramp, trim and bias, for the drawn op-amp's own configuration, which lists the op-amp alone
+.include $ROOT/cells/vfc_ramp.sp
+.include $ROOT/cells/vfc_trim.sp
+.include $ROOT/cells/vfc_bias.sp
+
 * supplies and references
 Vdd vdd_source 0 {vdd}
 Rdd vdd_source vdd 1

@@ -1,21 +1,23 @@
 startup: power-up, calibration and conversion of the whole circuit
-.include $ROOT/cells/vfc_integrator.sp
 .include $ROOT/cells/vfc_core.sp
 .include $ROOT/benches/vfc_logic.inc
 
 .param supply_start=0 mid_step=0 mid_step_time=1
 .include $ROOT/benches/fixture.inc
 
-* full scale until 120 us, then half scale
-Vin vin_source vmid_source pwl(0 0 1u {vdd/4} 120u {vdd/4} 120.2u {vdd/8})
+* full scale until 92 us, then half scale
+Vin vin_source vmid_source pwl(0 0 1u {vdd/4} 92u {vdd/4} 92.2u {vdd/8})
 Rin vin_source vin 1k
 
 * clock and enable
-* 32 MHz from 0.5 us to 90 us (2864 periods), 10 us past the calibration-time limit: the logic
-* needs CLK only until DONE, and a clock held after 90 us would add a third to the run time
-Vclk clk_source 0 pulse(0 {vddl} 0.5u 0.5n 0.5n 15.125n 31.25n 2864)
-Rclk clk_source clk_drive 50
-Xclk_buffer clk clk_drive vddl 0 sg13g2_buf_1
+* 32 MHz from 0.5 us until DONE rises, because the logic needs CLK only until then; DONE gates the
+* pulse at its own edge, and the control section then stops the pulse source, whose breakpoints
+* would otherwise cost as many time points as the clock edges
+Vclk clk_pulse 0 pulse(0 {vddl} 0.5u 0.5n 0.5n 15.125n 31.25n 2608)
+Bclk clk_source 0 v = v(clk_pulse) * (v(done) < {0.5*vddl} ? 1 : 0)
+Rclk clk_source clk 50
+* input capacitance of the pin, which only the logic senses
+Cclk clk 0 5f
 Ven en_source 0 pwl(0 0 2u 0 2.0005u {vddl})
 Ren en_source en_drive 50
 Xen_buffer en en_drive vddl 0 sg13g2_buf_1
@@ -25,9 +27,15 @@ Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd
 Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control
-save v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset)
-* XSPICE devices set trtol from xtrtol, so this deck limits its step to 2 ns to keep the reversals safe
-tran 2n 140u 0 2n
-wrdata startup.txt v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset)
+save v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.xoscillator.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset)
+* reltol 2e-4 moved fs_freq_mhz by 0.003% and td by 0.08% against 1e-4 on this deck, for 14% fewer iterations
+option reltol=2e-4
+stop when v(done) > 0.9
+tran 2n 105u 0 10n
+delete all
+alter @vclk[pulse] = [ 0 0 0 0.5n 0.5n 15.125n 1 1 ]
+resume
+rusage all
+wrdata startup.txt v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.xoscillator.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset)
 .endc
 .end

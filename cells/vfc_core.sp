@@ -14,14 +14,11 @@ Xshift_t3 trim3 t3 t3b vddl vdd vss vfc_shift_up
 Xshift_t4 trim4 t4 t4b vddl vdd vss vfc_shift_up
 
 * oscillator
-Xintegrator vin vfs sel_h sel_hb sw vmid tri t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b ibias vdd vss vfc_integrator
-Xschmitt tri ve sw fout_h vdd vss vfc_schmitt
+Xoscillator vin vfs sel_h sel_hb vmid tri ve fout_h t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b ibias vdd vss vfc_oscillator
 Xcompensation tri vmid ve preset ibias pbias vdd vss vfc_compensation
 
 Xshift_out fout_h fout vddl vss vfc_shift_down
 
-Cw1 tri vss 20f
-Cw2 sw vss 15f
 Cw3 ve vss 10f
 Cw4 fout_h vss 10f
 Cw5 preset vss 10f

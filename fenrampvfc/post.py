@@ -16,6 +16,9 @@ ENABLE_S = 2e-6
 FULL_SCALE_HZ = 1e6
 MEAN_TOLERANCE_V = 0.020
 
+FULL_WINDOW_S = (82e-6, 92e-6)
+MID_WINDOW_S = (95e-6, 105e-6)
+
 STARTUP_VECTORS = ["tri", "fout_h", "fout", "done", "trim0", "trim1", "trim2", "trim3", "trim4",
                    "vdd", "vddl", "ve", "sw", "shifter", "sel_h", "preset"]
 
@@ -47,12 +50,13 @@ def startup(folder):
         raise MeasurementError("done never rose")
     report("done_us", (done[0] - ENABLE_S) * 1e6)
 
-    settled, _ = mean_settling(times, vectors["tri"], vectors["fout_h"], vdd, ENABLE_S, (100e-6, 120e-6))
+    settled, _ = mean_settling(times, vectors["tri"], vectors["fout_h"], vdd, ENABLE_S, FULL_WINDOW_S)
     report("mean_settle_us", (settled - ENABLE_S) * 1e6)
 
-    full = measure.frequency(times, vectors["fout"], vddl / 2, 100e-6, 120e-6)
+    full = measure.frequency(times, vectors["fout"], vddl / 2, *FULL_WINDOW_S)
     report("fs_freq_mhz", full / 1e6)
-    mid = measure.frequency(times, vectors["fout"], vddl / 2, 126e-6, 140e-6)
+    report("td_ns", 1e9 * reversal_delay(times, vectors["tri"], vdd, *FULL_WINDOW_S))
+    mid = measure.frequency(times, vectors["fout"], vddl / 2, *MID_WINDOW_S)
     report("mid_error_pct", 100 * (mid - FULL_SCALE_HZ / 2) / FULL_SCALE_HZ)
 
     report("trim_code", trim_code(vectors, vddl))
@@ -61,6 +65,12 @@ def startup(folder):
     report("gate_max_switch_v", vectors["sw"].max())
     report("gate_max_shifter_v", vectors["shifter"].max())
     report("gate_max_select_v", vectors["sel_h"].max())
+
+
+def reversal_delay(times, tri, vdd, start, stop):
+    rise, fall = measure.ramp_slopes(times, tri, vdd * 0.4, vdd * 0.6, start, stop)
+    peaks, troughs = measure.turning_points(times, tri, vdd * 0.4, vdd * 0.6, start, stop)
+    return measure.loop_delay(peaks.mean() - troughs.mean(), vdd / 2, (rise + fall) / 2)
 
 
 def fullscale_figures(folder, name):
@@ -90,8 +100,7 @@ def fullscale(folder):
 
     rise, fall = measure.ramp_slopes(times, vectors["tri"], vdd * 0.4, vdd * 0.6, start, stop)
     report("slope_mismatch_pct", 100 * (rise - fall) / ((rise + fall) / 2))
-    peaks, troughs = measure.turning_points(times, vectors["tri"], vdd * 0.4, vdd * 0.6, start, stop)
-    report("td_ns", 1e9 * measure.loop_delay(peaks.mean() - troughs.mean(), vdd / 2, (rise + fall) / 2))
+    report("td_ns", 1e9 * reversal_delay(times, vectors["tri"], vdd, start, stop))
 
 
 def mismatch(folder):
