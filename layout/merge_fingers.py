@@ -1,18 +1,19 @@
-"""Merge the parallel fingers of an extracted netlist into multi-finger devices.
+"""Merge the parallel fingers of an extracted netlist into one device with a multiplier.
 
 python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice
 
 Magic extracts every finger as a transistor of its own, which triples the MOS count of the
-drawn core and so the cost of every transient. Fingers that share gate, bulk, length and
-the pair of diffusion nets become one device with the summed width, finger count and
-junction areas; everything else is copied unchanged.
+drawn core and so the cost of every transient. Fingers that share every net and every size
+become one device with m set to their count and the mean of their junction areas and
+perimeters, which is the same circuit: the kit's models scale current, charge and the
+mismatch sigma by m. Everything else is copied unchanged.
 """
 
 import re
 import sys
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+SUMMED = ("ad", "as", "pd", "ps")
 SIZE = re.compile(r"^([0-9.eE+-]+)([a-zA-Z]*)$")
 SCALE = {"": 1.0, "u": 1e-6, "p": 1e-12, "n": 1e-9, "f": 1e-15, "m": 1e-3}
 
@@ -33,7 +34,7 @@ def unit(number, suffix):
 
 
 def merge(lines):
-    merged, order, kept = {}, [], []
+    merged, kept = {}, []
     for line in lines:
         fields = line.split()
         if not fields or not fields[0].upper().startswith("X") or len(fields) < 6 or fields[5] not in MOS_MODELS:
@@ -48,18 +49,20 @@ def merge(lines):
             params[key.lower()] = text
         if "w" not in params or "l" not in params:
             raise NetlistError(f"{name}: no w or l")
-        key = (model, gate, bulk, params["l"], frozenset((drain, source)),
-               tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED + ("ng",))))
+        value(params["w"])
+        value(params["l"])
+        key = (model, gate, bulk, frozenset((drain, source)),
+               tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED + ("m",))))
         if key not in merged:
             merged[key] = {"name": name, "drain": drain, "source": source, "params": dict(params),
-                           "sums": {k: 0.0 for k in SUMMED}, "ng": 0}
-            order.append(key)
+                           "sums": {k: 0.0 for k in SUMMED}, "count": 0}
             kept.append((key, None))
         device = merged[key]
+        count = int(params.get("m", "1"))
         for k in SUMMED:
             if k in params:
-                device["sums"][k] += value(params[k])
-        device["ng"] += int(params.get("ng", "1"))
+                device["sums"][k] += count * value(params[k])
+        device["count"] += count
     out = []
     for key, line in kept:
         if key is None:
@@ -68,10 +71,10 @@ def merge(lines):
         device = merged[key]
         model, gate, bulk = key[0], key[1], key[2]
         params = device["params"]
-        for k, suffix in (("w", "u"), ("ad", "p"), ("as", "p"), ("pd", "u"), ("ps", "u")):
+        for k, suffix in (("ad", "p"), ("as", "p"), ("pd", "u"), ("ps", "u")):
             if k in params:
-                params[k] = unit(device["sums"][k], suffix)
-        params["ng"] = str(device["ng"])
+                params[k] = unit(device["sums"][k] / device["count"], suffix)
+        params["m"] = str(device["count"])
         text = " ".join(f"{k}={v}" for k, v in params.items())
         out.append(f"{device['name']} {device['drain']} {gate} {device['source']} {bulk} {model} {text}\n")
     return out

@@ -12,7 +12,9 @@ NETLIST = """* cell, extracted by Magic
 .subckt cell a b g vdd vss
 X0 a g vss vss sg13_hv_nmos ad=1p pd=4u as=2p ps=6u w=10u l=0.6u
 X1 vss g a vss sg13_hv_nmos ad=2p pd=6u as=1p ps=4u w=10u l=0.6u
+X5 a g vss vss sg13_hv_nmos ad=3p pd=8u as=3p ps=8u w=10u l=0.6u
 X2 a g vss vss sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=10u l=1u
+X6 a g vss vss sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=0.6u
 X3 b g vdd vdd sg13_hv_pmos ad=1p pd=4u as=1p ps=4u w=4u l=0.5u
 X4 a b vss rppd l=78u w=1u
 Cw0 a b 1e-16
@@ -32,13 +34,14 @@ def devices(lines):
 def test_parallel_fingers_become_one_device():
     out = merge_fingers.merge(NETLIST.splitlines(keepends=True))
     found = devices(out)
-    assert set(found) == {"X0", "X2", "X3"}
-    assert found["X0"]["w"] == "20u"
-    assert found["X0"]["ng"] == "2"
-    assert found["X0"]["ad"] == "3p"
-    assert found["X0"]["ps"] == "10u"
-    assert found["X2"]["w"] == "10u"
-    assert found["X3"]["ng"] == "1"
+    assert set(found) == {"X0", "X2", "X3", "X6"}
+    assert found["X0"]["w"] == "10u"
+    assert found["X0"]["m"] == "3"
+    assert found["X0"]["ad"] == "2p"
+    assert found["X0"]["ps"] == "6u"
+    assert found["X2"]["m"] == "1"
+    assert found["X6"]["w"] == "5u"
+    assert found["X3"]["m"] == "1"
 
 
 def test_other_lines_are_kept_in_order():
@@ -52,6 +55,8 @@ def test_other_lines_are_kept_in_order():
 def test_garbled_size_fails():
     with pytest.raises(merge_fingers.NetlistError):
         merge_fingers.merge(["X0 a g vss vss sg13_hv_nmos w=ten l=0.6u\n"])
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(["X0 a g vss vss sg13_hv_nmos w=1u l=0.6u ad=two\n"])
 
 
 def test_missing_file_fails(tmp_path):
