@@ -31,7 +31,7 @@ save v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(t
 * reltol 2e-4 moved fs_freq_mhz by 0.003% and td by 0.08% against 1e-4 on this deck, for 14% fewer iterations
 option reltol=2e-4
 stop when v(done) > 0.9
-tran 2n 105u 0 10n
+tran 2n 105u 0 20n
 delete all
 alter @vclk[pulse] = [ 0 0 0 0.5n 0.5n 15.125n 1 1 ]
 resume

@@ -30,7 +30,7 @@ def trim_code(vectors, vddl, index=-1):
 def mean_settling(times, tri, fout_h, vdd, start, final_window):
     """Settling of the period-averaged triangle mean to its value over final_window."""
     edges = measure.crossings(times, fout_h, vdd / 2, "rise")
-    edges = edges[edges >= start]
+    edges = edges[(edges >= start) & (edges <= final_window[1])]
     centres, means = measure.period_means(times, tri, edges)
     last = (centres >= final_window[0]) & (centres <= final_window[1])
     if not np.any(last):

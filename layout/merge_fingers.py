@@ -14,6 +14,7 @@ import sys
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("ad", "as", "pd", "ps")
+FLIPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 SIZE = re.compile(r"^([0-9.eE+-]+)([a-zA-Z]*)$")
 SCALE = {"": 1.0, "u": 1e-6, "p": 1e-12, "n": 1e-9, "f": 1e-15, "m": 1e-3}
 
@@ -58,6 +59,8 @@ def merge(lines):
                            "sums": {k: 0.0 for k in SUMMED}, "count": 0}
             kept.append((key, None))
         device = merged[key]
+        if drain != device["drain"]:
+            params = {FLIPPED.get(k, k): v for k, v in params.items()}
         count = int(params.get("m", "1"))
         for k in SUMMED:
             if k in params:

@@ -37,8 +37,10 @@ def test_parallel_fingers_become_one_device():
     assert set(found) == {"X0", "X2", "X3", "X6"}
     assert found["X0"]["w"] == "10u"
     assert found["X0"]["m"] == "3"
-    assert found["X0"]["ad"] == "2p"
-    assert found["X0"]["ps"] == "6u"
+    assert found["X0"]["ad"] == "1.66667p"
+    assert found["X0"]["as"] == "2.33333p"
+    assert found["X0"]["pd"] == "5.33333u"
+    assert found["X0"]["ps"] == "6.66667u"
     assert found["X2"]["m"] == "1"
     assert found["X6"]["w"] == "5u"
     assert found["X3"]["m"] == "1"
