@@ -15,9 +15,10 @@ Rin vin_source vin 1k
 * would otherwise cost as many time points as the clock edges
 Vclk clk_pulse 0 pulse(0 {vddl} 0.5u 0.5n 0.5n 15.125n 31.25n 2608)
 Bclk clk_source 0 v = v(clk_pulse) * (v(done) < {0.5*vddl} ? 1 : 0)
+* the pin is sensed through its 50 Ohm source with no capacitor: a few fF of input capacitance
+* would give a 0.25 ps time constant, which the logic cannot see, and cost a quarter of the
+* clock's time points in truncation-error control
 Rclk clk_source clk 50
-* input capacitance of the pin, which only the logic senses
-Cclk clk 0 5f
 Ven en_source 0 pwl(0 0 2u 0 2.0005u {vddl})
 Ren en_source en_drive 50
 Xen_buffer en en_drive vddl 0 sg13g2_buf_1
