@@ -7,6 +7,10 @@ XR5 tri x vss rppd w=1u l=78u
 XR6a x r6m vss rppd w=1u l=78u
 XR6b r6m q vss rppd w=1u l=78u
 
+* phase lead
+* Cs R5/3 advances X by 3.4 ns on a ramp against the loop delay, with a pole at twice that; bottom plate on tri
+XCs x tri cap_cmim w=18.4u l=18.4u
+
 * inv1, M4 in the pull-down source sets the threshold
 * equal widths put the threshold at VMID with ve near 1.3 V at every corner, where it moves 0.9 V per volt of ve
 XM2 n1 x vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

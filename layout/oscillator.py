@@ -144,8 +144,11 @@ def resistor(bottom, top, w, l, name):
     return Item(cell, pins, box)
 
 
-def capacitor(top, bottom, w, l, name):
-    """A cap_cmim: the top plate leaves below the plate, the bottom plate above."""
+def capacitor(top, bottom, w, l, name, stub="m3"):
+    """A cap_cmim: the top plate leaves below the plate, the bottom plate above.
+
+    Stubs on Metal1 let the capacitor stand in a row that Metal3 trunks cross.
+    """
     device, shapes = pcell("cmim", w=f"{w}u", l=f"{l}u")
     cell = gdstk.Cell(unique(name))
     cell.add(gdstk.Reference(device))
@@ -157,13 +160,13 @@ def capacitor(top, bottom, w, l, name):
     rect(cell, "top1", xc - 1.0, island - 1.0, xc + 1.0, 1.0)
     square(cell, "topvia1", xc, island, 0.42)
     square(cell, "m5", xc, island, 1.0)
-    via(cell, xc, island, "m3", "m5")
+    via(cell, xc, island, stub, "m5")
 
     # bottom plate from its margin above the mim
     margin = plate[3] - 0.3
-    via(cell, xc, margin, "m3", "m5")
+    via(cell, xc, margin, stub, "m5")
 
-    pins = [(top, xc, island - 0.2, "m3", "down"), (bottom, xc, margin + 0.2, "m3", "up")]
+    pins = [(top, xc, island - 0.2, stub, "down"), (bottom, xc, margin + 0.2, stub, "up")]
     box = (plate[0], island - 1.0, plate[2], plate[3])
     return Item(cell, pins, box)
 
@@ -390,14 +393,15 @@ def oscillator(amplifier):
                mos(hv_p, "n4", "q", "vdd", 2, 0.5, 1, "m13"),
                mos(hv_p, "fout", "n4", "vdd", 4, 0.5, 1, "m15")], "pmos")
 
-    # ramp and hysteresis resistors in common centroid, dummies at the ends
+    # ramp and hysteresis resistors in common centroid, dummies at the ends, phase lead beside R5
     ramp_unit = 97.04
     block.row(common_centroid("ABA", {"A": [("in", "r1"), ("r1", "vneg")], "B": [("drain", "vneg")]},
                               1, ramp_unit, "r1r4")
               + common_centroid("ABBA", {"A": [("in", "r2"), ("r2", "vpos")], "B": [("r3", "vpos"), ("vmid", "r3")]},
                                 1, ramp_unit, "r2r3")
               + common_centroid("ABA", {"A": [("r6m", "x"), ("q", "r6m")], "B": [("tri", "x")]},
-                                1, 78, "r5r6"), spacing=1.5)
+                                1, 78, "r5r6")
+              + [capacitor("x", "tri", 18.4, 18.4, "cs", stub="m1")], spacing=1.5)
 
     # ramp: input select, switch with its half-size dummies, dummy drive
     block.row([mos(hv_n, "vfs", "sel", "in", 40, 0.6, 4, "mfn"),
