@@ -20,7 +20,7 @@ The cell is a stack of rows, from the bottom:
    * - Schmitt trigger
      - NMOS row, then PMOS row
    * - Resistors
-     - R1/R4 as D R1a R4 R1b D, R2/R3 as D R2a R3a R3b R2b D, R5/R6 as D R6a R5 R6b D; rppd units W 1u, 97.04u long for the ramp and 78u for the hysteresis divider
+     - R1/R4 as D R1a R4 R1b D, R2/R3 as D R2a R3a R3b R2b D, R5/R6 as D R6a R5 R6b D; rppd units W 1u, 97.04u long for the ramp and 78u for the hysteresis divider; the phase-lead capacitor Cs (cap_cmim 18.4u square, bottom plate on TRI) to the right of R5/R6
    * - Ramp
      - input select, M1 between its two half-size dummies, dummy drive; NMOS row, then PMOS row
    * - Trim switches
@@ -32,7 +32,7 @@ The cell is a stack of rows, from the bottom:
    * - Trim array
      - 31 units and 5 dummies of cap_cmim 5.13u square, inside a ring of 28 dummies
 
-Each device terminal runs on a vertical stub into a channel below or above its row, where every net has a Metal2 track. A net that stays among the transistor rows has its Metal3 trunk over them, near its pins. Ports and nets that reach the capacitor or op-amp rows have their trunk at the left edge, where V- sits innermost and VSS lies between V- and TRI. Every transistor row has a substrate or well tie along each side, which keeps every N+ area within 20 um of a tie (LU.b). Dummy resistors and dummy capacitors have both terminals on VSS.
+Each device terminal runs on a vertical stub into a channel below or above its row, where every net has a Metal2 track. A net that stays among the transistor rows has its Metal3 trunk over them, near its pins. Ports and nets that reach the capacitor or op-amp rows have their trunk at the left edge, where V- sits innermost and VSS lies between V- and TRI. Every transistor row has a substrate or well tie along each side, which keeps every N+ area within 20 um of a tie (LU.b). Dummy resistors and dummy capacitors have both terminals on VSS. Cs reaches its channels on Metal1 stubs, so that the trunks of X and SW can still cross the resistor row.
 
 The trim units are placed so that bits 1 to 4 share the centre of the inner array:
 
@@ -58,16 +58,16 @@ Figures come from the layout as extracted by ``signoff`` (Magic, capacitance onl
      - Core
      - Op-amp
    * - Area (``CELL.area_um2``)
-     - 66204 um2 (115.4 by 573.7 um)
+     - 66731 um2 (115.4 by 578.3 um)
      - 7695 um2 (75.9 by 101.4 um)
    * - Wiring on V-
      - 93.6 fF, of which 4.3 fF to TRI
      -
    * - Wiring on TRI
-     - 214 fF
+     - 234 fF
      -
    * - Wiring on X, Q, SW
-     - 25, 24 and 28 fF
+     - 33, 25 and 29 fF
      -
 
 The coupling of V- to TRI adds 0.2% to C1.
