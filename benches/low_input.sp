@@ -1,4 +1,4 @@
-low_input: oscillator at 1 % of full scale, code 14 (second review of the plan, case 1)
+low_input: transfer from 100 % down to 1 % of full scale after calibration, code 14
 .include $ROOT/cells/vfc_integrator.sp
 .include $ROOT/cells/vfc_core.sp
 .include $ROOT/benches/drive.inc
@@ -6,18 +6,28 @@ low_input: oscillator at 1 % of full scale, code 14 (second review of the plan, 
 .param supply_start=0 mid_step=0 mid_step_time=1
 .include $ROOT/benches/fixture.inc
 
-* 1 % of full scale: about 10 kHz is due at code 14, a period of about 100 us
-Vin vin_source vmid_source pwl(0 0 1u {0.01*vdd/4})
+* input steps, each held for (n + 1) * 1.3 periods at 1 MHz full scale: n whole periods are measured,
+* and 1.3 leaves room for code 14 running 25 % slow at a corner (n = 3, and n = 2 at 2.5 and 1 %)
+.param unit={vdd/4}
+Vin vin_source vmid_source pwl(0 0 1u {unit}
++ 56u {unit} 56.1u {0.75*unit}
++ 63u {0.75*unit} 63.1u {0.5*unit}
++ 74u {0.5*unit} 74.1u {0.25*unit}
++ 95u {0.25*unit} 95.1u {0.1*unit}
++ 147u {0.1*unit} 147.1u {0.05*unit}
++ 251u {0.05*unit} 251.1u {0.025*unit}
++ 407u {0.025*unit} 407.1u {0.01*unit})
 Rin vin_source vin 1k
 
-Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code=14
+* done at 50 us, once the fast loop has settled at full scale
+Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code=14 finish=50u
 Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
 Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control
-save v(xcore.fout_h) v(xcore.ve) v(vdd)
-tran 5n 650u 0 20n
-* frequency and VE range over 300 to 650 us, in the Python post
-wrdata low_input.txt v(xcore.fout_h) v(xcore.ve) v(vdd)
+save v(xcore.fout_h) v(xcore.ve) v(vdd) v(xcore.xcompensation.vd)
+tran 5n 797u 0 20n
+wrdata low_input.txt v(xcore.fout_h) v(xcore.ve) v(vdd) v(xcore.xcompensation.vd)
+rusage all
 .endc
 .end

@@ -165,21 +165,98 @@ def jitter(folder):
     report("jitter_start_shift_pct", 100 * abs(estimates[1] - estimates[0]) / estimates[0])
 
 
-LOW_INPUT_WINDOW_S = (300e-6, 650e-6)
+def whole_periods(times, fout_h, level, start, stop, count):
+    """Rising edges bounding count whole periods from the first rising edge after start."""
+    edges = measure.crossings(times, fout_h, level, "rise")
+    edges = edges[(edges > start) & (edges <= stop)]
+    if len(edges) < count + 1:
+        raise MeasurementError(
+            f"{len(edges)} rising edges between {start:g} and {stop:g} s, {count + 1} needed")
+    return edges[:count + 1]
+
+
+def period_frequency(edges):
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+# fraction of full scale, its step's start and end (s), whole periods measured; as in the deck
+LOW_INPUT_STEPS = [(1.0, 51e-6, 56e-6, 3), (0.75, 56e-6, 63e-6, 3), (0.5, 63e-6, 74e-6, 3),
+                   (0.25, 74e-6, 95e-6, 3), (0.1, 95e-6, 147e-6, 3), (0.05, 147e-6, 251e-6, 3),
+                   (0.025, 251e-6, 407e-6, 2), (0.01, 407e-6, 797e-6, 2)]
 
 
 def low_input(folder):
-    times, vectors = read_wrdata(os.path.join(folder, "low_input.txt"), ["fout_h", "ve", "vdd"])
+    times, vectors = read_wrdata(os.path.join(folder, "low_input.txt"), ["fout_h", "ve", "vdd", "vd"])
     vdd = float(np.median(vectors["vdd"][times > 10e-6]))
-    start, stop = LOW_INPUT_WINDOW_S
-    report("freq_khz", measure.frequency(times, vectors["fout_h"], vdd / 2, start, stop) / 1e3)
-    window = (times >= start) & (times <= stop)
-    report("ve_min_v", vectors["ve"][window].min())
-    report("ve_max_v", vectors["ve"][window].max())
+    fractions, frequencies = [], []
+    for fraction, start, stop, count in LOW_INPUT_STEPS:
+        edges = whole_periods(times, vectors["fout_h"], vdd / 2, start, stop, count)
+        fractions.append(fraction)
+        frequencies.append(period_frequency(edges))
+        name = f"{fraction * 100:g}".replace(".", "p")
+        report(f"freq_{name}_khz", frequencies[-1] / 1e3)
+    report("inl_pct", measure.inl_pct(fractions, frequencies))
+
+    # ripple over the whole periods measured at the lowest input
+    window = (times >= edges[0]) & (times <= edges[-1])
+    report("ve_ripple_mv", 1e3 * np.ptp(vectors["ve"][window]))
+    report("vd_ripple_mv", 1e3 * np.ptp(vectors["vd"][window]))
+    report("ve_mean_v", float(np.mean(vectors["ve"][window])))
+
+
+ZERO_START_S = 43e-6
+RETURN_S = 300e-6
+REFERENCE_START_S = 28e-6
+SETTLED_AFTER_S = 20e-6
+ZERO_RETURN_PERIODS = 5
+OPAMP_HEADROOM_V = 0.4
+
+
+def first_edges(times, values, level, after, count):
+    """The first count crossings of level, either way, after a time."""
+    edges = np.sort(np.concatenate([measure.crossings(times, values, level, "rise"),
+                                    measure.crossings(times, values, level, "fall")]))
+    edges = edges[edges > after]
+    if len(edges) < count:
+        raise MeasurementError(f"{len(edges)} output edges after {after:g} s, {count} needed")
+    return edges[:count]
+
+
+def zero_return(folder):
+    times, vectors = read_wrdata(os.path.join(folder, "zero_return.txt"), ["fout_h", "tri", "ve", "vdd", "vd"])
+    vdd = float(np.median(vectors["vdd"][times > 10e-6]))
+    level = vdd / 2
+
+    before = whole_periods(times, vectors["fout_h"], level, REFERENCE_START_S, ZERO_START_S, ZERO_RETURN_PERIODS)
+    settled = period_frequency(before)
+
+    held = times <= RETURN_S
+    report("ve_hold_v", float(vectors["ve"][held][-1]))
+    report("vd_hold_v", float(vectors["vd"][held][-1]))
+
+    # the first two reversals after the return sit on the thresholds that the hold left
+    edges = first_edges(times, vectors["fout_h"], level, RETURN_S, 3)
+    report("first_edge_us", 1e6 * (edges[0] - RETURN_S))
+    window = (times >= RETURN_S) & (times <= edges[2])
+    high = float(vectors["tri"][window].max())
+    low = float(vectors["tri"][window].min())
+    report("tri_high_v", high)
+    report("tri_low_v", low)
+    report("swing_margin_v", min(vdd - OPAMP_HEADROOM_V - high, low - OPAMP_HEADROOM_V))
+
+    # the period under way 20 us after the return
+    rises = measure.crossings(times, vectors["fout_h"], level, "rise")
+    later = RETURN_S + SETTLED_AFTER_S
+    begun, ended = rises[rises <= later], rises[rises > later]
+    if not len(begun) or not len(ended) or begun[-1] <= RETURN_S:
+        raise MeasurementError("no whole period under way 20 us after the return")
+    report("freq_settled_khz", settled / 1e3)
+    report("freq_error_pct", 100 * (1 / (ended[0] - begun[-1]) - settled) / settled)
 
 
 BENCHES = {"startup": startup, "jitter": jitter, "fullscale": fullscale, "mismatch": mismatch,
-           "linearity": linearity, "loop": loop, "low_input": low_input}
+           "linearity": linearity, "loop": loop, "low_input": low_input,
+           "zero_return": zero_return}
 
 
 def main(argv):

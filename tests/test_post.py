@@ -89,25 +89,132 @@ def test_jitter_missing_sweep_fails(tmp_path, monkeypatch):
     assert post.main(["post", "jitter"]) == 1
 
 
-def low_input_waveforms(hz, ve_low, ve_high):
-    times = np.linspace(0, 650e-6, 130001)
-    fout_h = np.where((times * hz) % 1.0 < 0.5, 3.3, 0.0)
-    ve = ve_low + (ve_high - ve_low) * np.where(times > 300e-6, (times * hz) % 1.0, 0.5)
-    return times, [fout_h, ve, 3.3 * np.ones_like(times)]
+LOW_INPUT_FRACTIONS = [step[0] for step in post.LOW_INPUT_STEPS]
 
 
-@pytest.mark.parametrize("hz", [9.99e3, 12e3])
-def test_low_input_known(tmp_path, monkeypatch, capsys, hz):
-    times, columns = low_input_waveforms(hz, 0.5, 2.2)
+def square_from_phase(phase):
+    """High over the first half of each cycle, with edges of a hundredth of a cycle."""
+    inside = 0.25 - np.abs((phase + 0.25) % 1.0 - 0.5)
+    return 3.3 * np.clip(0.5 + inside / 0.01, 0.0, 1.0)
+
+
+def low_input_waveforms(bends, ripple):
+    """Output steps of post.LOW_INPUT_STEPS, each reading fraction * 1 MHz * (1 + bend)."""
+    times = np.arange(0, 797e-6, 5e-9)
+    frequency = np.full_like(times, 1e6)
+    for fraction, start, stop, _ in post.LOW_INPUT_STEPS:
+        inside = (times >= start) & (times < stop)
+        frequency[inside] = fraction * 1e6 * (1 + bends.get(fraction, 0.0))
+    phase = np.concatenate(([0.0], np.cumsum(frequency[1:] * np.diff(times))))
+    shape = np.abs(2 * (phase % 1.0) - 1) - 0.5
+    # a larger ripple outside the lowest step catches a window in the wrong place
+    size = np.where(times >= post.LOW_INPUT_STEPS[-1][1], ripple, 10 * ripple)
+    flat = np.ones_like(times)
+    return times, [square_from_phase(phase), 1.3 + size * shape, 3.3 * flat, 1.65 + 2 * size * shape]
+
+
+def run_low_input(tmp_path, monkeypatch, capsys, bends, ripple):
+    times, columns = low_input_waveforms(bends, ripple)
     write_wrdata(tmp_path / "low_input.txt", times, columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "low_input"]) == 0
-    got = figures(capsys.readouterr().out)
-    assert got["freq_khz"] == pytest.approx(hz / 1e3, rel=1e-3)
-    assert got["ve_min_v"] == pytest.approx(0.5, abs=0.01)
-    assert got["ve_max_v"] == pytest.approx(2.2, abs=0.01)
+    return figures(capsys.readouterr().out)
+
+
+def test_low_input_straight(tmp_path, monkeypatch, capsys):
+    got = run_low_input(tmp_path, monkeypatch, capsys, {}, 0.02)
+    assert got["freq_1_khz"] == pytest.approx(10.0, rel=1e-3)
+    assert got["freq_2p5_khz"] == pytest.approx(25.0, rel=1e-3)
+    assert got["freq_100_khz"] == pytest.approx(1000.0, rel=2e-3)
+    assert got["inl_pct"] < 0.05
+    assert got["ve_ripple_mv"] == pytest.approx(20.0, rel=0.03)
+    assert got["vd_ripple_mv"] == pytest.approx(40.0, rel=0.03)
+
+
+@pytest.mark.parametrize("fraction", [0.01, 1.0])
+def test_low_input_bend(tmp_path, monkeypatch, capsys, fraction):
+    # a bend at either end of the transfer, against the shared best-fit code
+    bends = {fraction: 0.2 if fraction == 0.01 else -0.01}
+    got = run_low_input(tmp_path, monkeypatch, capsys, bends, 0.02)
+    frequencies = [fraction_ * 1e6 * (1 + bends.get(fraction_, 0.0)) for fraction_ in LOW_INPUT_FRACTIONS]
+    expected = post.measure.inl_pct(LOW_INPUT_FRACTIONS, frequencies)
+    assert expected > 0.15
+    assert got["inl_pct"] == pytest.approx(expected, rel=0.05)
 
 
 def test_low_input_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "low_input"]) == 1
+
+
+def test_low_input_garbled_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "low_input.txt").write_text("0 1 0 2 0 3 0 4\n1e-6 x 1e-6 2 1e-6 3 1e-6 4\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "low_input"]) == 1
+
+
+def test_low_input_stalled_output_fails(tmp_path, monkeypatch):
+    times, columns = low_input_waveforms({}, 0.02)
+    columns[0][times > 500e-6] = 0.0
+    write_wrdata(tmp_path / "low_input.txt", times, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "low_input"]) == 1
+
+
+def zero_return_waveforms(delay, error, high, low, before=500e3):
+    times = np.arange(0, 337e-6, 5e-9)
+    start = post.RETURN_S + delay
+    after = before * (1 + error)
+    # 43 us is 21.5 periods, so the output rests low from there
+    phase = np.where(times < post.ZERO_START_S, times * before, 0.75)
+    phase = np.where(times >= start, (times - start) * after, phase)
+    fout_h = square_from_phase(phase)
+    triangle = low + (high - low) * (1 - np.abs(2 * (phase % 1.0) - 1))
+    tri = np.where((times >= post.ZERO_START_S) & (times < start), low + 0.3, triangle)
+    flat = np.ones_like(times)
+    return times, [fout_h, tri, 1.0 * flat, 3.3 * flat, 2.0 * flat]
+
+
+def run_zero_return(tmp_path, monkeypatch, capsys, *arguments):
+    times, columns = zero_return_waveforms(*arguments)
+    write_wrdata(tmp_path / "zero_return.txt", times, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "zero_return"]) == 0
+    return figures(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("delay, error", [(1.2e-6, -0.003), (2.4e-6, 0.006)])
+def test_zero_return_known(tmp_path, monkeypatch, capsys, delay, error):
+    got = run_zero_return(tmp_path, monkeypatch, capsys, delay, error, 2.7, 0.55)
+    assert got["first_edge_us"] == pytest.approx(delay * 1e6, abs=0.02)
+    assert got["freq_settled_khz"] == pytest.approx(500.0, rel=1e-4)
+    assert got["freq_error_pct"] == pytest.approx(100 * error, abs=0.01)
+    assert got["tri_high_v"] == pytest.approx(2.7, abs=0.01)
+    assert got["tri_low_v"] == pytest.approx(0.55, abs=0.01)
+    assert got["ve_hold_v"] == pytest.approx(1.0)
+    assert got["vd_hold_v"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("high, low, margin", [(2.7, 0.55, 0.15), (2.85, 0.6, 0.05), (3.1, 0.6, -0.2)])
+def test_zero_return_worse_threshold(tmp_path, monkeypatch, capsys, high, low, margin):
+    got = run_zero_return(tmp_path, monkeypatch, capsys, 1.2e-6, 0.0, high, low)
+    assert got["swing_margin_v"] == pytest.approx(margin, abs=0.01)
+
+
+def test_zero_return_no_restart_fails(tmp_path, monkeypatch):
+    times, columns = zero_return_waveforms(1.2e-6, 0.0, 2.7, 0.55)
+    columns[0][times > post.RETURN_S] = 0.0
+    write_wrdata(tmp_path / "zero_return.txt", times, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "zero_return"]) == 1
+
+
+def test_zero_return_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "zero_return"]) == 1
+
+
+def test_zero_return_garbled_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "zero_return.txt").write_text("0 1 0 2 0 3 0 4\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "zero_return"]) == 1
