@@ -10,6 +10,9 @@ loop: compensation loop step response at 10 % of full scale, code 14
 Vin vin_source vmid_source pwl(0 0 1u {0.1*vdd/4})
 Rin vin_source vin 1k
 
+* done stays low, so the loop runs in the fast mode, where its crossover (near 13 kHz) meets the
+* half-period delay. The slow mode crosses over below 1 kHz, against poles at 32 kHz (its input filter)
+* and above, so its margin is near 90 deg and needs no run of its own
 Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code=14
 Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
 Xload fout_load fout vddl 0 sg13g2_buf_1

@@ -1,9 +1,32 @@
 * vfc_compensation
-.subckt vfc_compensation tri vmid ve preset nbias pbias vdd vss
+.subckt vfc_compensation tri vmid ve sw done preset nbias pbias vdd vss
 
-* ota tail
+* fast ota, on until the first sw edge after done
 * a fifth of the bias unit's W/L: about 2 uA, so gm_eff = 4 I/VDD = 2.4 uS and the crossover is near 13 kHz
-XMtail tail nbias vss vss sg13_hv_nmos w=8u l=20u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+XMtail tail gtail vss vss sg13_hv_nmos w=8u l=20u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+
+* tail gate from nbias in the fast mode
+XMgn nbias fast gtail vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* fast path off
+* the OTA's lag leaves vd 9 mV off its period mean at the sw edge at full scale, so the fast current is
+* not cut at once: 50 nA discharges the 0.7 pF tail gate, and the current fades over about 4 us,
+* several periods, so vd ends at its mean
+XMgs gtail slow gsink vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMgi gsink nbias vss vss sg13_hv_nmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+
+* mirror gates to the rails some 10 us later, once the fast current has faded; a mirror left to
+* discharge its own gates would feed vd a decaying nA for hundreds of us
+XMrp fade slow vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrs fade slow fsink vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMri fsink nbias vss vss sg13_hv_nmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* 0.3 pF, so fade falls 0.17 V/us
+XCfade fade vss cap_cmim w=14u l=14u
+XMfin faded fade vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfip faded fade vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMoffa dtri fade vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMoffb dmid fade vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMoffc dn faded vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * input pair, tri high pulls vd down
 * W*L 32 um2: offset sigma 7 mV*um/sqrt(32) = 1.24 mV each, 1.75 mV for the pair
@@ -24,7 +47,68 @@ XMp4 pc dmid vdd vdd sg13_hv_pmos w=4u l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=
 XMn1 dn dn vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMn2 nc dn vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* output cascodes
+* slow ota, always on
+* the pair and every diode run at 1 uA, and the output mirrors cut the current 100 times, so that no
+* node in the path is slower than about 0.5 us; a path at 10 nA throughout kept its gates settling for
+* some 50 us (same overdrive and area at 200 times less current)
+XMst tails nbias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* slow input filter, 1 MOhm and 5 pF
+* the full-scale triangle reaches the pair at about 20 mV, where the pair is linear and the 100:1
+* mirrors stay in strong inversion; on the bare triangle they swung into weak inversion every half period,
+* where their ratio is not kept, and the balance moved 31 mV. The gate draws no current, so the filter
+* keeps the mean, and a linear filter keeps the triangle's half-wave symmetry
+XRf1 tri trf1 vss rppd w=0.5u l=156u
+XRf2 trf1 trf2 vss rppd w=0.5u l=156u
+XRf3 trf2 trf3 vss rppd w=0.5u l=156u
+XRf4 trf3 trf4 vss rppd w=0.5u l=156u
+XRf5 trf4 trf5 vss rppd w=0.5u l=156u
+XRf6 trf5 trf6 vss rppd w=0.5u l=156u
+XRf7 trf6 trf7 vss rppd w=0.5u l=156u
+XRf8 trf7 trf8 vss rppd w=0.5u l=156u
+XRf9 trf8 trf9 vss rppd w=0.5u l=156u
+XRf10 trf9 trf10 vss rppd w=0.5u l=156u
+XRf11 trf10 trf11 vss rppd w=0.5u l=156u
+XRf12 trf11 trislow vss rppd w=0.5u l=156u
+XCf trislow vss cap_cmim w=57.7u l=57.7u
+
+* slow input pair, as the fast one
+XMsintri dtris trislow tails vss sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+XMsinmid dmids vmid tails vss sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+
+* slow mirrors, all of one unit, 0.4u by 40u
+* diodes are ten units in parallel (W/L 0.1 at 1 uA), 100:1 outputs ten in series (W/L 0.001 at 10 nA),
+* so every device keeps the fast mirrors' overdrive at 160 um2; units of one geometry keep the ratio
+* within the pair's mismatch
+XMsp1 dtris dtris vdd vdd sg13_hv_pmos w=4u l=40u ng=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMsp2 dmids dmids vdd vdd sg13_hv_pmos w=4u l=40u ng=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* down path, 1:1 at 1 uA into the NMOS diode
+XMsp3 dns dtris vdd vdd sg13_hv_pmos w=4u l=40u ng=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMsn1 dns dns vss vss sg13_hv_nmos w=4u l=40u ng=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* up path output
+XMup1 up1 dmids vdd vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup2 up2 dmids up1 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup3 up3 dmids up2 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup4 up4 dmids up3 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup5 up5 dmids up4 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup6 up6 dmids up5 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup7 up7 dmids up6 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup8 up8 dmids up7 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup9 up9 dmids up8 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup10 pc dmids up9 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* down path output
+XMdown1 down1 dns vss vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown2 down2 dns down1 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown3 down3 dns down2 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown4 down4 dns down3 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown5 down5 dns down4 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown6 down6 dns down5 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown7 down7 dns down6 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown8 down8 dns down7 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown9 down9 dns down8 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown10 nc dns down9 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+
+* output cascodes, shared by both paths
 * gm*ro near 100 each: Rout above 5 GOhm, DC gain with gm_eff above 5000
 XMpc vd pcas pc vdd sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMnc vd ncas nc vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -50,8 +134,77 @@ XMd ve ve vss vss sg13_hv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.
 * vd balances within 0.2 V of VMID at every corner, so VMID serves as the preset level
 XMpre vd preset vmid vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
+* mode flip-flop, done sampled at each rising sw edge and cleared by the preset
+* the edge lies at a triangle peak, where vd passes its period mean, so the change of current leaves no step
+XMck1n swb sw vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMck1p swb sw vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMck2n swd swb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMck2p swd swb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* master, open while sw is low
+XMt1n done swb master vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMt1p done swd master vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMm1n masterb master vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMm1p masterb master vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMm2n masterf masterb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMm2p masterf masterb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMt2n masterf swd master vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMt2p masterf swb master vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* slave, open while sw is high; slow = nor(slave, preset)
+XMt3n masterb swd slave vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMt3p masterb swb slave vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMnor1n slow slave vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMnor2n slow preset vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMnor1p nor1 slave vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMnor2p slow preset nor1 vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMs2n slavef slow vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMs2p slavef slow vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMt4n slavef swb slave vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMt4p slavef swd slave vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* fast, the complement
+XMfn fast slow vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMfp fast slow vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* hold
+* with the input at zero the loop drives the first inverter's threshold up without end once ve falls;
+* a replica of that inverter at a limit of VDD/2 senses it, and a PMOS from vd pulls vd down there.
+* the other way ve saturates M4 and the threshold stops near 0.45 VDD, inside the op-amp's swing
+XRha1 vdd ha1 vss rppd w=0.5u l=156u
+XRha2 ha1 ha2 vss rppd w=0.5u l=156u
+XRha3 ha2 ha3 vss rppd w=0.5u l=156u
+XRha4 ha3 ha4 vss rppd w=0.5u l=156u
+XRha5 ha4 ha5 vss rppd w=0.5u l=156u
+XRha6 ha5 ha6 vss rppd w=0.5u l=156u
+XRha7 ha6 ha7 vss rppd w=0.5u l=156u
+XRha8 ha7 limit vss rppd w=0.5u l=156u
+XRhb1 limit hb1 vss rppd w=0.5u l=156u
+XRhb2 hb1 hb2 vss rppd w=0.5u l=156u
+XRhb3 hb2 hb3 vss rppd w=0.5u l=156u
+XRhb4 hb3 hb4 vss rppd w=0.5u l=156u
+XRhb5 hb4 hb5 vss rppd w=0.5u l=156u
+XRhb6 hb5 hb6 vss rppd w=0.5u l=156u
+XRhb7 hb6 hb7 vss rppd w=0.5u l=156u
+XRhb8 hb7 vss vss rppd w=0.5u l=156u
+
+* replica of inv1 at an eighth of its width and four times its length: 2 to 9 uA, threshold 0.08 to 0.14 V
+* below inv1's at the limit over the corners, which the limit's ratio allows for
+XMr2 rep limit vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr3 rep limit reps vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr4 reps ve vss vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* rep sits a few hundred mV above ground at the operating point; the second stage's NMOS stays off there,
+* so clamp sees VDD on its gate and conducts only junction leakage into vd
+XMh2n clamp rep vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMh2p clamp rep vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* sinks the fast OTA's 2 uA with its gate 1 V down
+XMclamp vss clamp vd vdd sg13_hv_pmos w=0.5u l=2.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
 * wire loads
 Cw1 tail vss 5f
+Cw20 gtail vss 5f
+Cw21 faded vss 5f
 Cw2 dtri vss 5f
 Cw3 dmid vss 5f
 Cw4 dn vss 5f
@@ -61,4 +214,13 @@ Cw7 vd vss 20f
 Cw8 pcas vss 5f
 Cw9 ncas vss 5f
 Cw10 ve vss 10f
+Cw11 tails vss 5f
+Cw12 dtris vss 5f
+Cw13 dmids vss 5f
+Cw14 dns vss 5f
+Cw15 slow vss 5f
+Cw16 fast vss 10f
+Cw17 limit vss 5f
+Cw18 rep vss 5f
+Cw19 clamp vss 5f
 .ends vfc_compensation

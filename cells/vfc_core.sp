@@ -16,7 +16,7 @@ Xshift_t4 trim4 t4 t4b vddl vdd vss vfc_shift_up
 * oscillator
 Xintegrator vin vfs sel_h sel_hb sw vmid tri t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b ibias vdd vss vfc_integrator
 Xschmitt tri ve sw fout_h vdd vss vfc_schmitt
-Xcompensation tri vmid ve preset ibias pbias vdd vss vfc_compensation
+Xcompensation tri vmid ve sw done_h preset ibias pbias vdd vss vfc_compensation
 
 Xshift_out fout_h fout vddl vss vfc_shift_down
 

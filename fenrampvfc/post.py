@@ -94,9 +94,44 @@ def fullscale(folder):
     report("td_ns", 1e9 * measure.loop_delay(peaks.mean() - troughs.mean(), vdd / 2, (rise + fall) / 2))
 
 
+C2_F = 20e-12
+# transconductances at full scale, tt, from the compensation cell alone with TRI driven at 1 MHz:
+# the fast OTA saturates at 2.15 uA, 4 I/VDD; the slow one sees the triangle through its filter,
+# where it is linear at 92 nS
+FAST_GM_PER_VDD = 4 * 2.15e-6
+SLOW_GM_S = 92e-9
+MISMATCH_FAST_S = (25e-6, 35e-6)
+MISMATCH_SLOW_S = (47e-6, 60e-6)
+
+
+def loop_balance(times, tri, vd, fout_h, level, window, gm):
+    """Triangle mean at which the OTA's period-averaged current would vanish, in V.
+
+    The current is C2 times the slope of vd's period means; the mean moves by current / gm."""
+    edges = measure.crossings(times, fout_h, level, "rise")
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
+    if len(edges) < 4:
+        raise MeasurementError(f"{len(edges)} rising edges between {window[0]:g} and {window[1]:g} s, 4 needed")
+    centres, means = measure.period_means(times, tri, edges)
+    _, held = measure.period_means(times, vd, edges)
+    current = C2_F * np.polyfit(centres, held, 1)[0]
+    return float(means.mean()) + current / gm, current
+
+
 def mismatch(folder):
-    times, vectors, vdd, _, start, stop = fullscale_figures(folder, "mismatch")
-    report("mean_offset_mv", 1e3 * triangle_offset(times, vectors, vdd, start, stop))
+    times, vectors = read_wrdata(os.path.join(folder, "mismatch.txt"), ["tri", "fout_h", "vd", "vdd"])
+    vdd = float(np.median(vectors["vdd"][times > 10e-6]))
+    level = vdd / 2
+    fast, fast_current = loop_balance(times, vectors["tri"], vectors["vd"], vectors["fout_h"], level,
+                                      MISMATCH_FAST_S, FAST_GM_PER_VDD / vdd)
+    slow, slow_current = loop_balance(times, vectors["tri"], vectors["vd"], vectors["fout_h"], level,
+                                      MISMATCH_SLOW_S, SLOW_GM_S)
+    fast, slow = fast - vdd / 2, slow - vdd / 2
+    report("mean_fast_mv", 1e3 * fast)
+    report("mean_slow_mv", 1e3 * slow)
+    report("current_fast_na", 1e9 * fast_current)
+    report("current_slow_pa", 1e12 * slow_current)
+    report("mean_offset_mv", 1e3 * (fast if abs(fast) >= abs(slow) else slow))
 
 
 LINEARITY_STEPS = [(1.0, 16e-6), (0.75, 26e-6), (0.5, 40e-6), (0.25, 64e-6), (0.1, 124e-6)]

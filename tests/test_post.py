@@ -218,3 +218,54 @@ def test_zero_return_garbled_file_fails(tmp_path, monkeypatch):
     (tmp_path / "zero_return.txt").write_text("0 1 0 2 0 3 0 4\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "zero_return"]) == 1
+
+
+def mismatch_waveforms(fast, slow, fast_shift, slow_shift):
+    """Triangle means (V from mid-rail) in each window and the mean shift that vd's slope implies."""
+    times = np.arange(0, 60e-6, 2e-9)
+    phase = times * 1e6
+    shape = np.abs(2 * ((phase + 0.25) % 1.0) - 1) - 0.5
+    centre = np.where(times < 40e-6, fast, slow)
+    tri = 1.65 + centre + 1.65 * shape
+    fast_slope = fast_shift * post.FAST_GM_PER_VDD / 3.3 / post.C2_F
+    slow_slope = slow_shift * post.SLOW_GM_S / post.C2_F
+    vd = 1.7 + np.where(times < 40e-6, fast_slope * times, fast_slope * 40e-6 + slow_slope * (times - 40e-6))
+    return times, [tri, square_from_phase(phase), vd, 3.3 * np.ones_like(times)]
+
+
+def run_mismatch(tmp_path, monkeypatch, capsys, *arguments):
+    times, columns = mismatch_waveforms(*arguments)
+    write_wrdata(tmp_path / "mismatch.txt", times, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "mismatch"]) == 0
+    return figures(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("fast, slow, fast_shift, slow_shift, worst", [
+    (0.003, -0.004, 0.002, -0.008, -0.012),
+    (-0.009, 0.004, -0.003, 0.002, -0.012),
+    (0.002, 0.001, 0.004, 0.001, 0.006)])
+def test_mismatch_both_modes(tmp_path, monkeypatch, capsys, fast, slow, fast_shift, slow_shift, worst):
+    got = run_mismatch(tmp_path, monkeypatch, capsys, fast, slow, fast_shift, slow_shift)
+    assert got["mean_fast_mv"] == pytest.approx(1e3 * (fast + fast_shift), abs=0.1)
+    assert got["mean_slow_mv"] == pytest.approx(1e3 * (slow + slow_shift), abs=0.1)
+    assert got["mean_offset_mv"] == pytest.approx(1e3 * worst, abs=0.1)
+
+
+def test_mismatch_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "mismatch"]) == 1
+
+
+def test_mismatch_garbled_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "mismatch.txt").write_text("0 1 0 2 0 3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "mismatch"]) == 1
+
+
+def test_mismatch_stopped_output_fails(tmp_path, monkeypatch):
+    times, columns = mismatch_waveforms(0.0, 0.0, 0.0, 0.0)
+    columns[1][times > 45e-6] = 0.0
+    write_wrdata(tmp_path / "mismatch.txt", times, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "mismatch"]) == 1
