@@ -10,17 +10,18 @@ XMgn nbias fast gtail vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1
 
 * fast path off
 * the OTA's lag leaves vd 9 mV off its period mean at the sw edge at full scale, so the fast current is
-* not cut at once: 50 nA discharges the 0.7 pF tail gate, and the current fades over about 4 us,
-* several periods, so vd ends at its mean
+* not cut at once: 20 nA discharges the 0.7 pF tail gate, and the current fades over about 10 us,
+* many periods, so vd ends at its mean; after a return from zero input the fading loop also brings
+* vd back from its hold
 XMgs gtail slow gsink vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMgi gsink nbias vss vss sg13_hv_nmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMgi gsink nbias vss vss sg13_hv_nmos w=0.4u l=100u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
-* mirror gates to the rails some 10 us later, once the fast current has faded; a mirror left to
+* mirror gates to the rails some 15 to 25 us after the edge, once the fast current has faded; a mirror left to
 * discharge its own gates would feed vd a decaying nA for hundreds of us
 XMrp fade slow vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMrs fade slow fsink vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMri fsink nbias vss vss sg13_hv_nmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-* 0.3 pF, so fade falls 0.17 V/us
+XMri fsink nbias vss vss sg13_hv_nmos w=0.4u l=100u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* 0.3 pF, so fade falls 0.07 V/us
 XCfade fade vss cap_cmim w=14u l=14u
 XMfin faded fade vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMfip faded fade vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -168,38 +169,66 @@ XMfn fast slow vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XMfp fast slow vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * hold
-* with the input at zero the loop drives the first inverter's threshold up without end once ve falls;
-* a replica of that inverter at a limit of VDD/2 senses it, and a PMOS from vd pulls vd down there.
-* the other way ve saturates M4 and the threshold stops near 0.45 VDD, inside the op-amp's swing
-XRha1 vdd ha1 vss rppd w=0.5u l=156u
-XRha2 ha1 ha2 vss rppd w=0.5u l=156u
-XRha3 ha2 ha3 vss rppd w=0.5u l=156u
-XRha4 ha3 ha4 vss rppd w=0.5u l=156u
-XRha5 ha4 ha5 vss rppd w=0.5u l=156u
-XRha6 ha5 ha6 vss rppd w=0.5u l=156u
-XRha7 ha6 ha7 vss rppd w=0.5u l=156u
-XRha8 ha7 limit vss rppd w=0.5u l=156u
-XRhb1 limit hb1 vss rppd w=0.5u l=156u
-XRhb2 hb1 hb2 vss rppd w=0.5u l=156u
-XRhb3 hb2 hb3 vss rppd w=0.5u l=156u
-XRhb4 hb3 hb4 vss rppd w=0.5u l=156u
-XRhb5 hb4 hb5 vss rppd w=0.5u l=156u
-XRhb6 hb5 hb6 vss rppd w=0.5u l=156u
-XRhb7 hb6 hb7 vss rppd w=0.5u l=156u
-XRhb8 hb7 vss vss rppd w=0.5u l=156u
+* with the input at zero the loop drives the first inverter's threshold outward without end; a replica
+* of that inverter senses the threshold at each limit, and a clamp on vd stops it there, so that both
+* triangle thresholds stay inside the op-amp's swing and the fast loop can bring vd back within a few us
+* limits at VDD/2 and 7/15 VDD, thirty units of 81 kOhm, 1.5 uA at 3.6 V
+XRh1 vdd hold1 vss rppd w=0.5u l=156u
+XRh2 hold1 hold2 vss rppd w=0.5u l=156u
+XRh3 hold2 hold3 vss rppd w=0.5u l=156u
+XRh4 hold3 hold4 vss rppd w=0.5u l=156u
+XRh5 hold4 hold5 vss rppd w=0.5u l=156u
+XRh6 hold5 hold6 vss rppd w=0.5u l=156u
+XRh7 hold6 hold7 vss rppd w=0.5u l=156u
+XRh8 hold7 hold8 vss rppd w=0.5u l=156u
+XRh9 hold8 hold9 vss rppd w=0.5u l=156u
+XRh10 hold9 hold10 vss rppd w=0.5u l=156u
+XRh11 hold10 hold11 vss rppd w=0.5u l=156u
+XRh12 hold11 hold12 vss rppd w=0.5u l=156u
+XRh13 hold12 hold13 vss rppd w=0.5u l=156u
+XRh14 hold13 hold14 vss rppd w=0.5u l=156u
+XRh15 hold14 upper vss rppd w=0.5u l=156u
+XRh16 upper lower vss rppd w=0.5u l=156u
+XRh17 lower hold15 vss rppd w=0.5u l=156u
+XRh18 hold15 hold16 vss rppd w=0.5u l=156u
+XRh19 hold16 hold17 vss rppd w=0.5u l=156u
+XRh20 hold17 hold18 vss rppd w=0.5u l=156u
+XRh21 hold18 hold19 vss rppd w=0.5u l=156u
+XRh22 hold19 hold20 vss rppd w=0.5u l=156u
+XRh23 hold20 hold21 vss rppd w=0.5u l=156u
+XRh24 hold21 hold22 vss rppd w=0.5u l=156u
+XRh25 hold22 hold23 vss rppd w=0.5u l=156u
+XRh26 hold23 hold24 vss rppd w=0.5u l=156u
+XRh27 hold24 hold25 vss rppd w=0.5u l=156u
+XRh28 hold25 hold26 vss rppd w=0.5u l=156u
+XRh29 hold26 hold27 vss rppd w=0.5u l=156u
+XRh30 hold27 vss vss rppd w=0.5u l=156u
 
-* replica of inv1 at an eighth of its width and four times its length: 2 to 9 uA, threshold 0.08 to 0.14 V
-* below inv1's at the limit over the corners, which the limit's ratio allows for
-XMr2 rep limit vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMr3 rep limit reps vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMr4 reps ve vss vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* replicas of inv1 at an eighth of its width and four times its length: 2 to 9 uA each, threshold
+* 0.08 to 0.14 V below inv1's at the upper limit and 0.01 to 0.05 V at the lower one over the corners,
+* which the limits allow for; inv1 then stops near 0.53 VDD and 0.475 VDD, inside the 0.58 VDD and
+* 0.42 VDD that the op-amp's swing allows at 3.0 V, and near enough to the balance (0.5 VDD) for the
+* loop to return within the fade; below 0.47 VDD inv1's threshold flattens out as M4 saturates
+XMru2 repu upper vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMru3 repu upper repus vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMru4 repus ve vss vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrl2 repl lower vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrl3 repl lower repls vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrl4 repls ve vss vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* rep sits a few hundred mV above ground at the operating point; the second stage's NMOS stays off there,
-* so clamp sees VDD on its gate and conducts only junction leakage into vd
-XMh2n clamp rep vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMh2p clamp rep vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* sinks the fast OTA's 2 uA with its gate 1 V down
-XMclamp vss clamp vd vdd sg13_hv_pmos w=0.5u l=2.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* upper limit: repu rises past the threshold; it sits a few hundred mV above ground at the operating
+* point, where the second stage's NMOS stays off, so the PMOS clamp sees VDD on its gate
+XMh2n clampu repu vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMh2p clampu repu vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* sinks the fast OTA's 2 uA with its gate about 1 V down
+XMclampu vss clampu vd vdd sg13_hv_pmos w=0.5u l=2.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* lower limit: repl falls below the threshold; it sits a few hundred mV below VDD at the operating
+* point, where the second stage's PMOS stays off, so the NMOS clamp sees ground on its gate
+XMh3n clampl repl vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMh3p clampl repl vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* sources 2 uA into vd with its gate about 1 V up
+XMclampl vdd clampl vd vss sg13_hv_nmos w=0.5u l=2.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * wire loads
 Cw1 tail vss 5f
@@ -220,7 +249,10 @@ Cw13 dmids vss 5f
 Cw14 dns vss 5f
 Cw15 slow vss 5f
 Cw16 fast vss 10f
-Cw17 limit vss 5f
-Cw18 rep vss 5f
-Cw19 clamp vss 5f
+Cw17 upper vss 5f
+Cw18 repu vss 5f
+Cw19 clampu vss 5f
+Cw22 lower vss 5f
+Cw23 repl vss 5f
+Cw24 clampl vss 5f
 .ends vfc_compensation

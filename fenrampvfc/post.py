@@ -100,7 +100,7 @@ C2_F = 20e-12
 # where it is linear at 92 nS
 FAST_GM_PER_VDD = 4 * 2.15e-6
 SLOW_GM_S = 92e-9
-MISMATCH_FAST_S = (25e-6, 35e-6)
+MISMATCH_FAST_S = (10e-6, 20e-6)
 MISMATCH_SLOW_S = (47e-6, 60e-6)
 
 
