@@ -6,20 +6,20 @@ zero_return: restart after 200 us at zero input, code 14
 .param supply_start=0 mid_step=0 mid_step_time=1
 .include $ROOT/benches/fixture.inc
 
-* half scale until 43 us, zero until 300 us, then half scale again
-* the fast loop drives vd onto its hold in the zero input before done rises at 100 us,
+* half scale until 70 us, five fast-loop time constants, zero until 330 us, then half scale again;
+* the fast loop drives vd onto its hold in the zero input before done rises at 130 us,
 * since the slow loop would take milliseconds to get there
 .param half={vdd/8}
-Vin vin_source vmid_source pwl(0 0 1u {half} 43u {half} 43.1u 0 300u 0 300.1u {half})
+Vin vin_source vmid_source pwl(0 0 1u {half} 70u {half} 70.1u 0 330u 0 330.1u {half})
 Rin vin_source vin 1k
 
-Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code=14 finish=100u
+Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code=14 finish=130u
 Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
 Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control
 save v(xcore.fout_h) v(xcore.tri) v(xcore.ve) v(vdd) v(xcore.xcompensation.vd)
-tran 5n 337u 0 20n
+tran 5n 367u 0 20n
 wrdata zero_return.txt v(xcore.fout_h) v(xcore.tri) v(xcore.ve) v(vdd) v(xcore.xcompensation.vd)
 rusage all
 .endc

@@ -239,9 +239,9 @@ def low_input(folder):
     report("ve_mean_v", float(np.mean(vectors["ve"][window])))
 
 
-ZERO_START_S = 43e-6
-RETURN_S = 300e-6
-REFERENCE_START_S = 28e-6
+ZERO_START_S = 70e-6
+RETURN_S = 330e-6
+REFERENCE_START_S = 55e-6
 SETTLED_AFTER_S = 20e-6
 ZERO_RETURN_PERIODS = 5
 OPAMP_HEADROOM_V = 0.4

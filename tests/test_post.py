@@ -162,10 +162,10 @@ def test_low_input_stalled_output_fails(tmp_path, monkeypatch):
 
 
 def zero_return_waveforms(delay, error, high, low, before=500e3):
-    times = np.arange(0, 337e-6, 5e-9)
+    times = np.arange(0, 367e-6, 5e-9)
     start = post.RETURN_S + delay
     after = before * (1 + error)
-    # 43 us is 21.5 periods, so the output rests low from there
+    # the zero input starts 35 periods in, on a rising edge; the output then rests low
     phase = np.where(times < post.ZERO_START_S, times * before, 0.75)
     phase = np.where(times >= start, (times - start) * after, phase)
     fout_h = square_from_phase(phase)
