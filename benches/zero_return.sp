@@ -6,19 +6,28 @@ zero_return: restart after 200 us at zero input, code 14
 .param supply_start=0 mid_step=0 mid_step_time=1
 .include $ROOT/benches/fixture.inc
 
-* half scale until 70 us, five fast-loop time constants, zero until 330 us, then half scale again;
-* the fast loop drives vd onto its hold in the zero input before done rises at 130 us,
-* since the slow loop would take milliseconds to get there
-.param half={vdd/8}
-Vin vin_source vmid_source pwl(0 0 1u {half} 70u {half} 70.1u 0 330u 0 330.1u {half})
+* the first run finds the settled half-scale frequency in the slow mode (done at 20 us, the fast
+* current faded and the mirrors off by about 45 us); the fast mode's ripple on vd moves it by 2%
+* the second run holds half scale until 70 us, five fast-loop time constants, zero until 330 us,
+* then half scale again; the fast loop drives vd onto its hold in the zero input before done rises
+* at 130 us, since the slow loop would take milliseconds to get there
+.param half={vdd/8} zero_start=1 zero_end=1 finish_time=20u
+Vin vin_source vmid_source pwl(0 0 1u {half} {zero_start} {half} {zero_start+0.1u} 0 {zero_end} 0 {zero_end+0.1u} {half})
 Rin vin_source vin 1k
 
-Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code=14 finish=130u
+Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code=14 finish={finish_time}
 Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
 Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control
 save v(xcore.fout_h) v(xcore.tri) v(xcore.ve) v(vdd) v(xcore.xcompensation.vd)
+tran 5n 62u 0 20n
+wrdata zero_return_settled.txt v(xcore.fout_h) v(vdd)
+rusage all
+alterparam zero_start=70u
+alterparam zero_end=330u
+alterparam finish_time=130u
+reset
 tran 5n 367u 0 20n
 wrdata zero_return.txt v(xcore.fout_h) v(xcore.tri) v(xcore.ve) v(vdd) v(xcore.xcompensation.vd)
 rusage all

@@ -10,14 +10,13 @@ XMgn nbias fast gtail vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1
 
 * fast path off
 * the OTA's lag leaves vd 9 mV off its period mean at the sw edge at full scale, so the fast current is
-* not cut at once: 20 nA discharges the 0.7 pF tail gate, and the current fades over about 10 us,
-* many periods, so vd ends at its mean; after a return from zero input the fading loop also brings
-* vd back from its hold
+* not cut at once: 20 nA discharges the tail gate (about 0.7 pF), and the current fades over about
+* 10 us, many periods, so vd ends at its mean
 XMgs gtail slow gsink vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMgi gsink nbias vss vss sg13_hv_nmos w=0.4u l=100u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
-* mirror gates to the rails some 15 to 25 us after the edge, once the fast current has faded; a mirror left to
-* discharge its own gates would feed vd a decaying nA for hundreds of us
+* mirror gates to the rails some 10 to 25 us after the edge, once the fast current has faded; a mirror
+* left to discharge its own gates would feed vd a decaying nA for hundreds of us
 XMrp fade slow vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMrs fade slow fsink vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMri fsink nbias vss vss sg13_hv_nmos w=0.4u l=100u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -79,8 +78,9 @@ XMsinmid dmids vmid tails vss sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=1
 
 * slow mirrors, all of one unit, 0.4u by 40u
 * diodes are ten units in parallel (W/L 0.1 at 1 uA), 100:1 outputs ten in series (W/L 0.001 at 10 nA),
-* so every device keeps the fast mirrors' overdrive at 160 um2; units of one geometry keep the ratio
-* within the pair's mismatch
+* so every device keeps the fast mirrors' overdrive at 160 um2. Ten in series gave 1.7% (PMOS) and
+* 4.5% (NMOS) more than a hundredth of ten in parallel, so the NMOS output units are 41.2u long,
+* which brings the two paths within 0.3%
 XMsp1 dtris dtris vdd vdd sg13_hv_pmos w=4u l=40u ng=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMsp2 dmids dmids vdd vdd sg13_hv_pmos w=4u l=40u ng=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * down path, 1:1 at 1 uA into the NMOS diode
@@ -136,7 +136,7 @@ XMd ve ve vss vss sg13_hv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.
 XMpre vd preset vmid vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * mode flip-flop, done sampled at each rising sw edge and cleared by the preset
-* the edge lies at a triangle peak, where vd passes its period mean, so the change of current leaves no step
+* the edge starts the fade of the fast current below
 XMck1n swb sw vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMck1p swb sw vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMck2n swd swb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -171,7 +171,7 @@ XMfp fast slow vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u 
 * hold
 * with the input at zero the loop drives the first inverter's threshold outward without end; a replica
 * of that inverter senses the threshold at each limit, and a clamp on vd stops it there, so that both
-* triangle thresholds stay inside the op-amp's swing and the fast loop can bring vd back within a few us
+* triangle thresholds stay inside the op-amp's swing
 * limits at VDD/2 and 7/15 VDD, thirty units of 81 kOhm, 1.5 uA at 3.6 V
 XRh1 vdd hold1 vss rppd w=0.5u l=156u
 XRh2 hold1 hold2 vss rppd w=0.5u l=156u
@@ -204,11 +204,11 @@ XRh28 hold25 hold26 vss rppd w=0.5u l=156u
 XRh29 hold26 hold27 vss rppd w=0.5u l=156u
 XRh30 hold27 vss vss rppd w=0.5u l=156u
 
-* replicas of inv1 at an eighth of its width and four times its length: 2 to 9 uA each, threshold
+* replicas of inv1 at an eighth of its width and four times its length: up to 9 uA each, threshold
 * 0.08 to 0.14 V below inv1's at the upper limit and 0.01 to 0.05 V at the lower one over the corners,
 * which the limits allow for; inv1 then stops near 0.53 VDD and 0.475 VDD, inside the 0.58 VDD and
-* 0.42 VDD that the op-amp's swing allows at 3.0 V, and near enough to the balance (0.5 VDD) for the
-* loop to return within the fade; below 0.47 VDD inv1's threshold flattens out as M4 saturates
+* 0.42 VDD that the op-amp's swing allows at 3.0 V; below 0.47 VDD inv1's threshold flattens out
+* as M4 saturates
 XMru2 repu upper vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMru3 repu upper repus vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMru4 repus ve vss vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -220,7 +220,7 @@ XMrl4 repls ve vss vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68
 * point, where the second stage's NMOS stays off, so the PMOS clamp sees VDD on its gate
 XMh2n clampu repu vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMh2p clampu repu vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* sinks the fast OTA's 2 uA within a few tens of mV of the limit; at W/L 0.2 vd had to reach
+* sinks the fast OTA's 2 uA near the limit; at W/L 0.2 vd had to reach
 * 1.94 V at ss_cold to sink it, and the upper threshold left the op-amp's swing
 XMclampu vss clampu vd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 

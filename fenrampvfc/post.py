@@ -239,9 +239,9 @@ def low_input(folder):
     report("ve_mean_v", float(np.mean(vectors["ve"][window])))
 
 
-ZERO_START_S = 70e-6
 RETURN_S = 330e-6
-REFERENCE_START_S = 55e-6
+# slow mode, half scale, in the first run
+REFERENCE_S = (47e-6, 62e-6)
 SETTLED_AFTER_S = 20e-6
 ZERO_RETURN_PERIODS = 5
 OPAMP_HEADROOM_V = 0.4
@@ -262,8 +262,10 @@ def zero_return(folder):
     vdd = float(np.median(vectors["vdd"][times > 10e-6]))
     level = vdd / 2
 
-    before = whole_periods(times, vectors["fout_h"], level, REFERENCE_START_S, ZERO_START_S, ZERO_RETURN_PERIODS)
-    settled = period_frequency(before)
+    settled_times, settled_vectors = read_wrdata(os.path.join(folder, "zero_return_settled.txt"), ["fout_h", "vdd"])
+    reference = whole_periods(settled_times, settled_vectors["fout_h"], level, REFERENCE_S[0], REFERENCE_S[1],
+                              ZERO_RETURN_PERIODS)
+    settled = period_frequency(reference)
 
     held = times <= RETURN_S
     report("ve_hold_v", float(vectors["ve"][held][-1]))

@@ -161,23 +161,32 @@ def test_low_input_stalled_output_fails(tmp_path, monkeypatch):
     assert post.main(["post", "low_input"]) == 1
 
 
+ZERO_START_S = 70e-6
+
+
 def zero_return_waveforms(delay, error, high, low, before=500e3):
     times = np.arange(0, 367e-6, 5e-9)
     start = post.RETURN_S + delay
     after = before * (1 + error)
     # the zero input starts 35 periods in, on a rising edge; the output then rests low
-    phase = np.where(times < post.ZERO_START_S, times * before, 0.75)
+    phase = np.where(times < ZERO_START_S, times * before, 0.75)
     phase = np.where(times >= start, (times - start) * after, phase)
     fout_h = square_from_phase(phase)
     triangle = low + (high - low) * (1 - np.abs(2 * (phase % 1.0) - 1))
-    tri = np.where((times >= post.ZERO_START_S) & (times < start), low + 0.3, triangle)
+    tri = np.where((times >= ZERO_START_S) & (times < start), low + 0.3, triangle)
     flat = np.ones_like(times)
     return times, [fout_h, tri, 1.0 * flat, 3.3 * flat, 2.0 * flat]
+
+
+def write_settled(path, frequency=500e3):
+    times = np.arange(0, 62e-6, 5e-9)
+    write_wrdata(path / "zero_return_settled.txt", times, [square_from_phase(times * frequency), 3.3 * np.ones_like(times)])
 
 
 def run_zero_return(tmp_path, monkeypatch, capsys, *arguments):
     times, columns = zero_return_waveforms(*arguments)
     write_wrdata(tmp_path / "zero_return.txt", times, columns)
+    write_settled(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "zero_return"]) == 0
     return figures(capsys.readouterr().out)
@@ -204,6 +213,14 @@ def test_zero_return_worse_threshold(tmp_path, monkeypatch, capsys, high, low, m
 def test_zero_return_no_restart_fails(tmp_path, monkeypatch):
     times, columns = zero_return_waveforms(1.2e-6, 0.0, 2.7, 0.55)
     columns[0][times > post.RETURN_S] = 0.0
+    write_wrdata(tmp_path / "zero_return.txt", times, columns)
+    write_settled(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "zero_return"]) == 1
+
+
+def test_zero_return_missing_settled_run_fails(tmp_path, monkeypatch):
+    times, columns = zero_return_waveforms(1.2e-6, 0.0, 2.7, 0.55)
     write_wrdata(tmp_path / "zero_return.txt", times, columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "zero_return"]) == 1
@@ -269,3 +286,15 @@ def test_mismatch_stopped_output_fails(tmp_path, monkeypatch):
     write_wrdata(tmp_path / "mismatch.txt", times, columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "mismatch"]) == 1
+
+
+def test_zero_return_reference_from_settled_run(tmp_path, monkeypatch, capsys):
+    # the second run's half scale before the zero input runs 2% slow, as in the fast mode
+    times, columns = zero_return_waveforms(1.2e-6, 0.02, 2.7, 0.55)
+    write_wrdata(tmp_path / "zero_return.txt", times, columns)
+    write_settled(tmp_path, 510e3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "zero_return"]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["freq_settled_khz"] == pytest.approx(510.0, rel=1e-4)
+    assert got["freq_error_pct"] == pytest.approx(0.0, abs=0.01)
