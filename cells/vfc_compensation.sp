@@ -58,18 +58,7 @@ XMst tails nbias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.36p as=1.36p pd=8.68u
 * mirrors stay in strong inversion; on the bare triangle they swung into weak inversion every half period,
 * where their ratio is not kept, and the balance moved 31 mV. The gate draws no current, so the filter
 * keeps the mean, and a linear filter keeps the triangle's half-wave symmetry
-XRf1 tri trf1 vss rppd w=0.5u l=156u
-XRf2 trf1 trf2 vss rppd w=0.5u l=156u
-XRf3 trf2 trf3 vss rppd w=0.5u l=156u
-XRf4 trf3 trf4 vss rppd w=0.5u l=156u
-XRf5 trf4 trf5 vss rppd w=0.5u l=156u
-XRf6 trf5 trf6 vss rppd w=0.5u l=156u
-XRf7 trf6 trf7 vss rppd w=0.5u l=156u
-XRf8 trf7 trf8 vss rppd w=0.5u l=156u
-XRf9 trf8 trf9 vss rppd w=0.5u l=156u
-XRf10 trf9 trf10 vss rppd w=0.5u l=156u
-XRf11 trf10 trf11 vss rppd w=0.5u l=156u
-XRf12 trf11 trislow vss rppd w=0.5u l=156u
+XRf tri trislow vss rppd w=0.5u l=1872u
 XCf trislow vss cap_cmim w=57.7u l=57.7u
 
 * slow input pair, as the fast one
@@ -172,37 +161,10 @@ XMfp fast slow vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u 
 * with the input at zero the loop drives the first inverter's threshold outward without end; a replica
 * of that inverter senses the threshold at each limit, and a clamp on vd stops it there, so that both
 * triangle thresholds stay inside the op-amp's swing
-* limits at VDD/2 and 7/15 VDD, thirty units of 81 kOhm, 1.5 uA at 3.6 V
-XRh1 vdd hold1 vss rppd w=0.5u l=156u
-XRh2 hold1 hold2 vss rppd w=0.5u l=156u
-XRh3 hold2 hold3 vss rppd w=0.5u l=156u
-XRh4 hold3 hold4 vss rppd w=0.5u l=156u
-XRh5 hold4 hold5 vss rppd w=0.5u l=156u
-XRh6 hold5 hold6 vss rppd w=0.5u l=156u
-XRh7 hold6 hold7 vss rppd w=0.5u l=156u
-XRh8 hold7 hold8 vss rppd w=0.5u l=156u
-XRh9 hold8 hold9 vss rppd w=0.5u l=156u
-XRh10 hold9 hold10 vss rppd w=0.5u l=156u
-XRh11 hold10 hold11 vss rppd w=0.5u l=156u
-XRh12 hold11 hold12 vss rppd w=0.5u l=156u
-XRh13 hold12 hold13 vss rppd w=0.5u l=156u
-XRh14 hold13 hold14 vss rppd w=0.5u l=156u
-XRh15 hold14 upper vss rppd w=0.5u l=156u
-XRh16 upper lower vss rppd w=0.5u l=156u
-XRh17 lower hold15 vss rppd w=0.5u l=156u
-XRh18 hold15 hold16 vss rppd w=0.5u l=156u
-XRh19 hold16 hold17 vss rppd w=0.5u l=156u
-XRh20 hold17 hold18 vss rppd w=0.5u l=156u
-XRh21 hold18 hold19 vss rppd w=0.5u l=156u
-XRh22 hold19 hold20 vss rppd w=0.5u l=156u
-XRh23 hold20 hold21 vss rppd w=0.5u l=156u
-XRh24 hold21 hold22 vss rppd w=0.5u l=156u
-XRh25 hold22 hold23 vss rppd w=0.5u l=156u
-XRh26 hold23 hold24 vss rppd w=0.5u l=156u
-XRh27 hold24 hold25 vss rppd w=0.5u l=156u
-XRh28 hold25 hold26 vss rppd w=0.5u l=156u
-XRh29 hold26 hold27 vss rppd w=0.5u l=156u
-XRh30 hold27 vss vss rppd w=0.5u l=156u
+* limits at VDD/2 and 7/15 VDD, 2.4 MOhm in all, 1.5 uA at 3.6 V
+XRhu vdd upper vss rppd w=0.5u l=2340u
+XRhm upper lower vss rppd w=0.5u l=156u
+XRhl lower vss vss rppd w=0.5u l=2184u
 
 * replicas of inv1 at an eighth of its width and four times its length: up to 9 uA each, threshold
 * 0.08 to 0.14 V below inv1's at the upper limit and 0.01 to 0.05 V at the lower one over the corners,

@@ -217,7 +217,7 @@ def period_frequency(edges):
 # fraction of full scale, its step's start and end (s), whole periods measured; as in the deck
 LOW_INPUT_STEPS = [(1.0, 51e-6, 56e-6, 3), (0.75, 56e-6, 63e-6, 3), (0.5, 63e-6, 74e-6, 3),
                    (0.25, 74e-6, 95e-6, 3), (0.1, 95e-6, 147e-6, 3), (0.05, 147e-6, 251e-6, 3),
-                   (0.025, 251e-6, 407e-6, 2), (0.01, 407e-6, 797e-6, 2)]
+                   (0.025, 251e-6, 361e-6, 1), (0.01, 361e-6, 661e-6, 1)]
 
 
 def low_input(folder):

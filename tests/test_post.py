@@ -100,7 +100,7 @@ def square_from_phase(phase):
 
 def low_input_waveforms(bends, ripple):
     """Output steps of post.LOW_INPUT_STEPS, each reading fraction * 1 MHz * (1 + bend)."""
-    times = np.arange(0, 797e-6, 5e-9)
+    times = np.arange(0, 661e-6, 5e-9)
     frequency = np.full_like(times, 1e6)
     for fraction, start, stop, _ in post.LOW_INPUT_STEPS:
         inside = (times >= start) & (times < stop)
