@@ -7,7 +7,7 @@ zero_return: restart after 200 us at zero input, code 14
 .include $ROOT/benches/fixture.inc
 
 * the first run finds the settled half-scale frequency in the slow mode (done at 20 us, the fast
-* current faded and the mirrors off by about 45 us); the fast mode's ripple on vd moves it by 2%
+* current faded and the mirrors off by about 31 us); the fast mode's ripple on vd moves it by 2%
 * the second run holds half scale until 70 us, five fast-loop time constants, zero until 330 us,
 * then half scale again; the fast loop drives vd onto its hold in the zero input before done rises
 * at 130 us, since the slow loop would take milliseconds to get there

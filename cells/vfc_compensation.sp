@@ -10,17 +10,17 @@ XMgn nbias fast gtail vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1
 
 * fast path off
 * the OTA's lag leaves vd 9 mV off its period mean at the sw edge at full scale, so the fast current is
-* not cut at once: 20 nA discharges the tail gate (about 0.7 pF), and the current fades over about
-* 10 us, many periods, so vd ends at its mean
+* not cut at once: 50 nA discharges the tail gate (about 0.7 pF), and the current fades over about
+* 4 us, several periods, so vd ends at its mean
 XMgs gtail slow gsink vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMgi gsink nbias vss vss sg13_hv_nmos w=0.4u l=100u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMgi gsink nbias vss vss sg13_hv_nmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
-* mirror gates to the rails some 10 to 25 us after the edge, once the fast current has faded; a mirror
+* mirror gates to the rails some 4 to 10 us after the edge, once the fast current has faded; a mirror
 * left to discharge its own gates would feed vd a decaying nA for hundreds of us
 XMrp fade slow vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMrs fade slow fsink vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMri fsink nbias vss vss sg13_hv_nmos w=0.4u l=100u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-* 0.3 pF, so fade falls 0.07 V/us
+XMri fsink nbias vss vss sg13_hv_nmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* 0.3 pF, so fade falls 0.17 V/us
 XCfade fade vss cap_cmim w=14u l=14u
 XMfin faded fade vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMfip faded fade vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -95,42 +95,57 @@ def fullscale(folder):
 
 
 C2_F = 20e-12
-# transconductances at full scale, tt, from the compensation cell alone with TRI driven at 1 MHz:
-# the fast OTA saturates at 2.15 uA, 4 I/VDD; the slow one sees the triangle through its filter,
-# where it is linear at 92 nS
-FAST_GM_PER_VDD = 4 * 2.15e-6
+# the slow OTA's transconductance at full scale, tt, from the compensation cell alone with TRI driven at
+# 1 MHz: it sees the triangle through its filter, where it is linear at 92 nS
 SLOW_GM_S = 92e-9
-MISMATCH_FAST_S = (10e-6, 20e-6)
+MISMATCH_FAST_S = (25e-6, 35e-6)
 MISMATCH_SLOW_S = (47e-6, 60e-6)
 
 
-def loop_balance(times, tri, vd, fout_h, level, window, gm):
-    """Triangle mean at which the OTA's period-averaged current would vanish, in V.
-
-    The current is C2 times the slope of vd's period means; the mean moves by current / gm."""
+def held_periods(times, tri, vd, fout_h, level, window):
+    """Period centres, triangle means, and the OTA's current into C2 from vd's period means."""
     edges = measure.crossings(times, fout_h, level, "rise")
     edges = edges[(edges >= window[0]) & (edges <= window[1])]
-    if len(edges) < 4:
-        raise MeasurementError(f"{len(edges)} rising edges between {window[0]:g} and {window[1]:g} s, 4 needed")
+    if len(edges) < 6:
+        raise MeasurementError(f"{len(edges)} rising edges between {window[0]:g} and {window[1]:g} s, 6 needed")
     centres, means = measure.period_means(times, tri, edges)
     _, held = measure.period_means(times, vd, edges)
-    current = C2_F * np.polyfit(centres, held, 1)[0]
-    return float(means.mean()) + current / gm, current
+    # vd's period means follow a smooth settling curve; a cubic gives its slope at each centre
+    shift = centres - centres.mean()
+    current = C2_F * np.polyval(np.polyder(np.polyfit(shift, held, 3)), shift)
+    return centres, means, current
+
+
+def fast_balance(times, tri, vd, fout_h, level, window):
+    """Mean at which the settling fast loop's current would vanish, from a line of current against mean.
+
+    The fitted slope is the loop's own transconductance, which the settling makes visible."""
+    _, means, current = held_periods(times, tri, vd, fout_h, level, window)
+    if np.ptp(means) < 2e-3:
+        raise MeasurementError("the fast loop moved under 2 mV in its window, too little to fit")
+    slope, offset = np.polyfit(means, current, 1)
+    if slope >= 0:
+        raise MeasurementError("the fast loop's current does not fall as its mean rises")
+    return -offset / slope, -slope
+
+
+def slow_balance(times, tri, vd, fout_h, level, window):
+    """Mean plus the period-averaged current over the slow transconductance."""
+    _, means, current = held_periods(times, tri, vd, fout_h, level, window)
+    return float(means.mean() + current.mean() / SLOW_GM_S), float(current.mean())
 
 
 def mismatch(folder):
     times, vectors = read_wrdata(os.path.join(folder, "mismatch.txt"), ["tri", "fout_h", "vd", "vdd"])
     vdd = float(np.median(vectors["vdd"][times > 10e-6]))
     level = vdd / 2
-    fast, fast_current = loop_balance(times, vectors["tri"], vectors["vd"], vectors["fout_h"], level,
-                                      MISMATCH_FAST_S, FAST_GM_PER_VDD / vdd)
-    slow, slow_current = loop_balance(times, vectors["tri"], vectors["vd"], vectors["fout_h"], level,
-                                      MISMATCH_SLOW_S, SLOW_GM_S)
+    fast, gm = fast_balance(times, vectors["tri"], vectors["vd"], vectors["fout_h"], level, MISMATCH_FAST_S)
+    slow, current = slow_balance(times, vectors["tri"], vectors["vd"], vectors["fout_h"], level, MISMATCH_SLOW_S)
     fast, slow = fast - vdd / 2, slow - vdd / 2
     report("mean_fast_mv", 1e3 * fast)
     report("mean_slow_mv", 1e3 * slow)
-    report("current_fast_na", 1e9 * fast_current)
-    report("current_slow_pa", 1e12 * slow_current)
+    report("gm_fast_us", 1e6 * gm)
+    report("current_slow_pa", 1e12 * current)
     report("mean_offset_mv", 1e3 * (fast if abs(fast) >= abs(slow) else slow))
 
 

@@ -237,16 +237,21 @@ def test_zero_return_garbled_file_fails(tmp_path, monkeypatch):
     assert post.main(["post", "zero_return"]) == 1
 
 
-def mismatch_waveforms(fast, slow, fast_shift, slow_shift):
-    """Triangle means (V from mid-rail) in each window and the mean shift that vd's slope implies."""
+def mismatch_waveforms(fast, slow, fast_shift, slow_shift, gm=2.6e-6):
+    """Fast window: the mean settles exponentially onto fast, with vd's slope set by gm.
+    Slow window: the mean sits at slow, and vd's slope implies slow_shift more at the slow gm."""
     times = np.arange(0, 60e-6, 2e-9)
     phase = times * 1e6
     shape = np.abs(2 * ((phase + 0.25) % 1.0) - 1) - 0.5
-    centre = np.where(times < 40e-6, fast, slow)
+    settle = 8e-6
+    # fast_shift is the distance still to go at 30 us, the middle of the fast window
+    amplitude = -fast_shift * np.exp(30e-6 / settle)
+    fast_mean = fast + amplitude * np.exp(-times / settle)
+    centre = np.where(times < 40e-6, fast_mean, slow)
     tri = 1.65 + centre + 1.65 * shape
-    fast_slope = fast_shift * post.FAST_GM_PER_VDD / 3.3 / post.C2_F
+    fast_vd = gm * amplitude * settle / post.C2_F * np.exp(-times / settle)
     slow_slope = slow_shift * post.SLOW_GM_S / post.C2_F
-    vd = 1.7 + np.where(times < 40e-6, fast_slope * times, fast_slope * 40e-6 + slow_slope * (times - 40e-6))
+    vd = 1.7 + np.where(times < 40e-6, fast_vd, fast_vd[times < 40e-6][-1] + slow_slope * (times - 40e-6))
     return times, [tri, square_from_phase(phase), vd, 3.3 * np.ones_like(times)]
 
 
@@ -263,8 +268,9 @@ def run_mismatch(tmp_path, monkeypatch, capsys, *arguments):
     (-0.009, 0.004, -0.003, 0.002, -0.012),
     (0.002, 0.001, 0.004, 0.001, 0.006)])
 def test_mismatch_both_modes(tmp_path, monkeypatch, capsys, fast, slow, fast_shift, slow_shift, worst):
-    got = run_mismatch(tmp_path, monkeypatch, capsys, fast, slow, fast_shift, slow_shift)
+    got = run_mismatch(tmp_path, monkeypatch, capsys, fast + fast_shift, slow, fast_shift, slow_shift)
     assert got["mean_fast_mv"] == pytest.approx(1e3 * (fast + fast_shift), abs=0.1)
+    assert got["gm_fast_us"] == pytest.approx(2.6, rel=0.02)
     assert got["mean_slow_mv"] == pytest.approx(1e3 * (slow + slow_shift), abs=0.1)
     assert got["mean_offset_mv"] == pytest.approx(1e3 * worst, abs=0.1)
 
