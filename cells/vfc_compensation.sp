@@ -182,6 +182,9 @@ XMrl4 repls ve vss vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68
 * point, where the second stage's NMOS stays off, so the PMOS clamp sees VDD on its gate
 XMh2n clampu repu vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMh2p clampu repu vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 50 fF on the gate slows the second stage; without it the loop bench stopped with a time step too
+* small at 7.8 us at tt, as the holds caught the fast mode's ripple at 10 % input
+XCclampu clampu vss cap_cmim w=5.8u l=5.8u
 * sinks the fast OTA's 2 uA near the limit; at W/L 0.2 vd had to reach
 * 1.94 V at ss_cold to sink it, and the upper threshold left the op-amp's swing
 XMclampu vss clampu vd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -190,7 +193,8 @@ XMclampu vss clampu vd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.
 * point, where the second stage's PMOS stays off, so the NMOS clamp sees ground on its gate
 XMh3n clampl repl vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMh3p clampl repl vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* sources the fast OTA's 2 uA, as the upper clamp
+* as the upper clamp
+XCclampl clampl vss cap_cmim w=5.8u l=5.8u
 XMclampl vdd clampl vd vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * wire loads
