@@ -182,8 +182,8 @@ XMrl4 repls ve vss vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68
 * point, where the second stage's NMOS stays off, so the PMOS clamp sees VDD on its gate
 XMh2n clampu repu vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMh2p clampu repu vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* 50 fF on the gate slows the second stage; without it the loop bench stopped with a time step too
-* small at 7.8 us at tt, as the holds caught the fast mode's ripple at 10 % input
+* 50 fF on the gate slows the second stage; without it the loop bench at tt stopped at 7.8 us with
+* a time step too small
 XCclampu clampu vss cap_cmim w=5.8u l=5.8u
 * sinks the fast OTA's 2 uA near the limit; at W/L 0.2 vd had to reach
 * 1.94 V at ss_cold to sink it, and the upper threshold left the op-amp's swing
