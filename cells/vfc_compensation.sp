@@ -182,9 +182,9 @@ XMrl4 repls ve vss vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68
 * point, where the second stage's NMOS stays off, so the PMOS clamp sees VDD on its gate
 XMh2n clampu repu vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMh2p clampu repu vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* 50 fF on the gate slows the second stage; without it the loop bench at tt stopped at 7.8 us with
+* 0.2 pF on the gate slows the second stage; with none or 50 fF the loop bench at tt stopped near 8 us with
 * a time step too small
-XCclampu clampu vss cap_cmim w=5.8u l=5.8u
+XCclampu clampu vss cap_cmim w=11.5u l=11.5u
 * sinks the fast OTA's 2 uA near the limit; at W/L 0.2 vd had to reach
 * 1.94 V at ss_cold to sink it, and the upper threshold left the op-amp's swing
 XMclampu vss clampu vd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -194,7 +194,7 @@ XMclampu vss clampu vd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.
 XMh3n clampl repl vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMh3p clampl repl vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * as the upper clamp
-XCclampl clampl vss cap_cmim w=5.8u l=5.8u
+XCclampl clampl vss cap_cmim w=11.5u l=11.5u
 XMclampl vdd clampl vd vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * wire loads
