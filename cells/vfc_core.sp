@@ -14,8 +14,8 @@ Xshift_t3 trim3 t3 t3b vddl vdd vss vfc_shift_up
 Xshift_t4 trim4 t4 t4b vddl vdd vss vfc_shift_up
 
 * oscillator
-Xoscillator vin vfs sel_h sel_hb vmid tri ve fout_h t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b ibias vdd vss vfc_oscillator
-Xcompensation tri vmid ve preset ibias pbias vdd vss vfc_compensation
+Xoscillator vin vfs sel_h sel_hb vmid tri ve fout_h sw t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b ibias vdd vss vfc_oscillator
+Xcompensation tri vmid ve sw done_h preset ibias pbias vdd vss vfc_compensation
 
 Xshift_out fout_h fout vddl vss vfc_shift_down
 

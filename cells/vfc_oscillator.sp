@@ -1,5 +1,5 @@
 * vfc_oscillator
-.subckt vfc_oscillator vin vfs sel selb vmid tri ve fout t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b nbias vdd vss
+.subckt vfc_oscillator vin vfs sel selb vmid tri ve fout sw t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b nbias vdd vss
 
 * integrator
 Xopamp vpos vneg tri nbias vdd vss vfc_opamp

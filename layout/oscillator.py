@@ -443,7 +443,7 @@ def oscillator(amplifier):
                 units.append(capacitor("tri", f"plate{code}", 5.13, 5.13, f"c{code}"))
         block.row(units, spacing=2.0)
 
-    block.finish(["vin", "vfs", "sel", "selb", "vmid", "tri", "ve", "fout", "t0", "t0b", "t1", "t1b",
+    block.finish(["vin", "vfs", "sel", "selb", "vmid", "tri", "ve", "fout", "sw", "t0", "t0b", "t1", "t1b",
                   "t2", "t2b", "t3", "t3b", "t4", "t4b", "nbias", "vdd", "vss"])
     return block
 
