@@ -8,7 +8,8 @@ fullscale: oscillator at full scale at the corner's calibrated code
 Vin vin_source vmid_source pwl(0 0 1u {vdd/4})
 Rin vin_source vin 1k
 
-Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code={code}
+* done at 20 us, once the fast loop has settled, so that the last 10 us show the part after calibration
+Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code={code} finish=20u
 Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
 Xload fout_load fout vddl 0 sg13g2_buf_1
 

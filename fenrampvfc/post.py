@@ -158,7 +158,7 @@ def mismatch(folder):
     report("mean_offset_mv", 1e3 * (fast if abs(fast) >= abs(slow) else slow))
 
 
-LINEARITY_STEPS = [(1.0, 16e-6), (0.75, 26e-6), (0.5, 40e-6), (0.25, 64e-6), (0.1, 124e-6)]
+LINEARITY_STEPS = [(1.0, 30e-6), (0.75, 40e-6), (0.5, 54e-6), (0.25, 78e-6), (0.1, 138e-6)]
 
 
 def linearity(folder):
