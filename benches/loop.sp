@@ -18,7 +18,7 @@ Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control
 save v(xcore.tri) v(xcore.fout_h) v(vdd) v(xcore.ve)
-tran 5n 400u 0 20n
+tran 5n 400u 0 10n
 wrdata loop.txt v(xcore.tri) v(xcore.fout_h) v(vdd) v(xcore.ve)
 .endc
 .end

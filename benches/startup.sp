@@ -28,7 +28,7 @@ Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd
 Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control
-save v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.xoscillator.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset)
+save v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset)
 * reltol 2e-4 moved fs_freq_mhz by 0.003% and td by 0.08% against 1e-4 on this deck, for 14% fewer iterations
 option reltol=2e-4
 stop when v(done) > 0.9
@@ -37,6 +37,6 @@ delete all
 alter @vclk[pulse] = [ 0 0 0 0.5n 0.5n 15.125n 1 1 ]
 resume
 rusage all
-wrdata startup.txt v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.xoscillator.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset)
+wrdata startup.txt v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset)
 .endc
 .end

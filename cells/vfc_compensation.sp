@@ -176,10 +176,11 @@ XMru4 repus ve vss vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68
 * point, where the second stage's NMOS stays off, so the PMOS clamp sees VDD on its gate
 XMh2n clampu repu hold_on vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMh2p clampu repu vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* the hold acts in the slow mode alone: the fast mode's ripple at 10% input, +-0.25 V on vd, reaches
-* the limit, and a clamp acting every period there stopped the loop bench's fast loop
-XMh2s hold_on slow vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMh2f clampu slow vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* the hold acts only once done is high: the fast mode's ripple at 10% input, +-0.25 V on vd, reaches
+* the limit, and a clamp acting every period there stopped the loop bench's fast loop; done itself,
+* not the mode flip-flop, gates it, because a stopped oscillator gives no sw edge to clock the flip-flop
+XMh2s hold_on done vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMh2f clampu done vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * 0.2 pF on the gate slows the second stage; with none or 50 fF the loop bench at tt stopped near 8 us with
 * a time step too small
 XCclampu clampu vss cap_cmim w=11.5u l=11.5u
