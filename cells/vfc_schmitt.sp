@@ -8,7 +8,8 @@ XR6a x r6m vss rppd w=1u l=78u
 XR6b r6m q vss rppd w=1u l=78u
 
 * phase lead
-* Cs R5/3 advances X by 3.4 ns on a ramp against the loop delay, with a pole at twice that; bottom plate on tri
+* 0.51 pF, Cs R5/3 = 3.4 ns of lead on a ramp against the loop delay, with its pole at twice that
+* bottom plate on tri, so that its substrate capacitance loads the op-amp and not X
 XCs x tri cap_cmim w=18.4u l=18.4u
 
 * inv1, M4 in the pull-down source sets the threshold
