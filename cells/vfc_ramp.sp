@@ -29,6 +29,10 @@ XR4 vneg drain vss rppd w=1u l=97.04u
 * W 40u gave 182 Ohm at ss_cold and 290 Ohm at ss_hot with Vgs = VDD/2; 60u holds under 0.8% of R4 at both
 XM1 drain sw vmid vss sg13_hv_nmos w=60u l=0.6u ng=6 ad=20.4p as=20.4p pd=124.08u ps=124.08u
 
+* vmid decoupling
+* each SW edge put M1's gate charge into the 500 Ohm source, a 150 mV dip that reached X through the off trim plates
+XCmid vmid vss cap_cmim w=70u l=24u
+
 * half-size dummies take back the channel charge of M1
 * half of XM1
 XMd1 drain swb drain vss sg13_hv_nmos w=30u l=0.6u ng=3 ad=10.2p as=10.2p pd=62.04u ps=62.04u

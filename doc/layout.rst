@@ -23,6 +23,8 @@ The cell is a stack of rows, from the bottom:
      - R1/R4 as D R1a R4 R1b D, R2/R3 as D R2a R3a R3b R2b D, R5/R6 as D R6a R5 R6b D; rppd units W 1u, 97.04u long for the ramp and 78u for the hysteresis divider; the phase-lead capacitor Cs (cap_cmim 18.4u square, bottom plate on TRI) to the right of R5/R6
    * - Ramp
      - input select, M1 between its two half-size dummies, dummy drive; NMOS row, then PMOS row
+   * - VMID decoupling
+     - cap_cmim 70u by 24u from VMID to VSS, beside the ramp switch
    * - Trim switches
      - NMOS row, then PMOS row
    * - C1 fixed part, VE bypass
@@ -58,13 +60,13 @@ Figures come from the layout as extracted by ``signoff`` (Magic, capacitance onl
      - Core
      - Op-amp
    * - Area (``CELL.area_um2``)
-     - 66731 um2 (115.4 by 578.3 um)
+     - 70609 um2 (115.4 by 611.9 um)
      - 7695 um2 (75.9 by 101.4 um)
    * - Wiring on V-
-     - 93.6 fF, of which 4.3 fF to TRI
+     - 97.5 fF, of which 4.4 fF to TRI
      -
    * - Wiring on TRI
-     - 234 fF
+     - 238 fF
      -
    * - Wiring on X, Q, SW
      - 33, 25 and 29 fF

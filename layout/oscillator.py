@@ -414,6 +414,9 @@ def oscillator(amplifier):
                mos(hv_p, "vin", "sel", "in", 80, 0.5, 8, "mip"),
                mos(hv_p, "swb", "sw", "vdd", 4, 0.5, 1, "mbp")], "pmos")
 
+    # vmid decoupling
+    block.row([capacitor("vmid", "vss", 70, 24, "cmid", stub="m1")])
+
     # trim switches, unit gate widths of 1 um and 2 um
     switches_n, switches_p = [], []
     for bit in range(5):
