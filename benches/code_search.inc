@@ -12,7 +12,7 @@ while $search_pass < 3
   foreach trial $search_trials
     alterparam code = $trial
     reset
-    tran 5n 11u 0 10n
+    tran 5n 12.5u 0 10n
     let search_level = 0.5 * vecmax(v(vddl))
     meas tran search_first when v(fout)=$&search_level rise=1 td=5u
     meas tran search_last when v(fout)=$&search_level rise=4 td=5u
