@@ -19,7 +19,7 @@ Rsel sel 0 1k
 Rselb vdd selb 1k
 .include $ROOT/benches/code_levels.inc
 
-Xcore vin vfs sel selb vmid tri ve fout_high t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b ibias vdd 0 vfc_oscillator
+Xcore vin vfs sel selb vmid tri ve fout_high sw t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b ibias vdd 0 vfc_oscillator
 Xshift fout_high fout vddl 0 vfc_shift_down
 Xload fout_load fout vddl 0 sg13g2_buf_1
 

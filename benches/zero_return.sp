@@ -1,8 +1,8 @@
-zero_return: restart after 200 us at zero input, code 14
+zero_return: restart after 200 us at zero input, at the corner's calibrated code
 .include $ROOT/cells/vfc_core.sp
 .include $ROOT/benches/drive.inc
 
-.param supply_start=0 mid_step=0 mid_step_time=1
+.param supply_start=0 mid_step=0 mid_step_time=1 code=14
 .include $ROOT/benches/fixture.inc
 
 * the first run finds the settled half-scale frequency in the slow mode (done at 20 us, the fast
@@ -14,11 +14,13 @@ zero_return: restart after 200 us at zero input, code 14
 Vin vin_source vmid_source pwl(0 0 1u {half} {zero_start} {half} {zero_start+0.1u} 0 {zero_end} 0 {zero_end+0.1u} {half})
 Rin vin_source vin 1k
 
-Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code=14 finish={finish_time}
+Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code={code} finish={finish_time}
 Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
 Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control
+.include $ROOT/benches/code_search.inc
+
 save v(xcore.fout_h) v(xcore.tri) v(xcore.ve) v(vdd) v(xcore.xcompensation.vd)
 tran 5n 62u 0 20n
 wrdata zero_return_settled.txt v(xcore.fout_h) v(vdd)
