@@ -9,6 +9,7 @@ all: cosim
 include flow/cosim.mk
 include layout/layout.mk
 include layout/rules.mk
+include benches/crossings.mk
 
 tables:
 	$(PYTHON) -m fenrampvfc.tables fenrampvfc/tables

@@ -187,8 +187,36 @@ def low_input(folder):
     report("ve_max_v", vectors["ve"][window].max())
 
 
+SEQUENCING_VECTORS = ["tri", "fout_h", "fout", "done", "trim0", "trim1", "trim2", "trim3", "trim4",
+                      "vdd", "vddl", "ve", "preset"]
+
+
+def sequencing(folder):
+    """Startup figures with EN raised before the analog supply."""
+    times, vectors = read_wrdata(os.path.join(folder, "sequencing.txt"), SEQUENCING_VECTORS)
+    # the analog supply is still down early in this run, so both rails are read in the full-scale window
+    window = (times >= FULL_WINDOW_S[0]) & (times <= FULL_WINDOW_S[1])
+    if not np.any(window):
+        raise MeasurementError("the run ends before the full-scale window")
+    vdd = float(np.median(vectors["vdd"][window]))
+    vddl = float(np.median(vectors["vddl"][window]))
+
+    done = measure.crossings(times, vectors["done"], vddl / 2, "rise")
+    if len(done) == 0:
+        raise MeasurementError("done never rose")
+    report("done_us", (done[0] - ENABLE_S) * 1e6)
+
+    settled, _ = mean_settling(times, vectors["tri"], vectors["fout_h"], vdd, ENABLE_S, FULL_WINDOW_S)
+    report("mean_settle_us", (settled - ENABLE_S) * 1e6)
+
+    report("fs_freq_mhz", measure.frequency(times, vectors["fout"], vddl / 2, *FULL_WINDOW_S) / 1e6)
+    mid = measure.frequency(times, vectors["fout"], vddl / 2, *MID_WINDOW_S)
+    report("mid_error_pct", 100 * (mid - FULL_SCALE_HZ / 2) / FULL_SCALE_HZ)
+    report("trim_code", trim_code(vectors, vddl))
+
+
 BENCHES = {"startup": startup, "jitter": jitter, "fullscale": fullscale, "mismatch": mismatch,
-           "linearity": linearity, "loop": loop, "low_input": low_input}
+           "linearity": linearity, "loop": loop, "low_input": low_input, "sequencing": sequencing}
 
 
 def main(argv):

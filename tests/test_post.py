@@ -111,3 +111,50 @@ def test_low_input_known(tmp_path, monkeypatch, capsys, hz):
 def test_low_input_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "low_input"]) == 1
+
+
+def sequencing_waveforms(mean_step, tau, done_at):
+    times = np.arange(0, 105e-6, 5e-9)
+    running = times >= 11e-6
+    hz = np.where(times < 92e-6, 1e6, 0.5e6) * running
+    phase = np.concatenate(([0.0], np.cumsum(np.diff(times) * hz[1:])))
+    cycle = phase % 1.0
+    mean = 1.65 + mean_step * np.exp(-(times - 11e-6) / tau) * running
+    tri = np.where(running, mean + 1.65 * (np.abs(cycle - 0.5) * 2 - 0.5), 0.0)
+    # steep sine edges, so the edge search interpolates them to well under a sample
+    fout = 1.2 * np.clip(0.5 + 20 * np.sin(2 * np.pi * phase), 0, 1) * running
+    flat = np.ones_like(times)
+    done = np.where(times > done_at, 1.2, 0.0)
+    code = [1.2 * flat if (14 >> bit) & 1 else 0 * flat for bit in range(5)]
+    vdd = 3.3 * np.clip((times - 10e-6) / 1e-6, 0, 1)
+    return times, [tri, fout * 3.3 / 1.2, fout, done, *code, vdd, 1.2 * flat, 1.3 * flat, 0 * flat]
+
+
+@pytest.mark.parametrize("mean_step", [-0.1, 0.1])
+def test_sequencing_known(tmp_path, monkeypatch, capsys, mean_step):
+    tau = 10e-6
+    times, columns = sequencing_waveforms(mean_step, tau, 71.1e-6)
+    write_wrdata(tmp_path / "sequencing.txt", times, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "sequencing"]) == 0
+    got = figures(capsys.readouterr().out)
+    # the mean leaves 20 mV at 11 us + tau ln 5, and is read on the next whole period
+    assert got["mean_settle_us"] == pytest.approx(9 + tau * np.log(5) * 1e6, abs=1.0)
+    assert got["done_us"] == pytest.approx(69.1, abs=0.01)
+    assert got["fs_freq_mhz"] == pytest.approx(1.0, rel=1e-3)
+    assert got["mid_error_pct"] == pytest.approx(0.0, abs=0.1)
+    assert got["trim_code"] == 14
+
+
+def test_sequencing_without_done_fails(tmp_path, monkeypatch):
+    times, columns = sequencing_waveforms(0.1, 10e-6, 1.0)
+    write_wrdata(tmp_path / "sequencing.txt", times, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "sequencing"]) == 1
+
+
+def test_sequencing_missing_column_fails(tmp_path, monkeypatch):
+    times, columns = sequencing_waveforms(0.1, 10e-6, 71.1e-6)
+    write_wrdata(tmp_path / "sequencing.txt", times, columns[:-1])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "sequencing"]) == 1
