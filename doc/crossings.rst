@@ -277,4 +277,39 @@ The fast passives set the calibrated code, whatever the devices: codes 25 and 27
 Sequencing
 ----------
 
-SEQUENCING
+The sequencing testbench (``benches/sequencing.sp``) runs the whole circuit with the calibration logic co-simulated, as the startup testbench does, but raises EN at 2 us with only the logic supply up. VDD, VMID, VFS, VIN and IBIAS ramp from 10 to 11 us, each through the source impedance of the bench fixture. The input steps from full scale to half scale at 92 us, and the figures are measured as in the startup testbench, in the same windows. It was run once, at tt:
+
+.. code-block:: text
+
+   signoff sim benches/crossings.toml sequencing --corner tt --out build/crossings/sequencing-tt
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Result
+     - Limit
+     - Met
+   * - Calibration done after EN (``done_us``)
+     - 67.5 us
+     - at most 80 us
+     - yes
+   * - Triangle mean within 20 mV of final, after EN (``mean_settle_us``)
+     - 77.0 us
+     - at most 80 us
+     - yes
+   * - Full-scale frequency (``fs_freq_mhz``)
+     - 0.9932 MHz
+     - 0.98 to 1.02 MHz
+     - yes
+   * - Mid-scale error (``mid_error_pct``)
+     - -0.53 %FS
+     - -2 to 2 %FS
+     - yes
+   * - Calibrated code (``trim_code``)
+     - 14
+     -
+     -
+
+The calibration finishes and the mean settles in time, but with 3 us to spare, against 20.3 us after EN in the startup testbench at tt. The preset of C2 acts only while EN is low, so here it is over before VDD arrives. VE rises to 2.21 V by 12 us and the triangle's mean starts 270 mV below its final value. The compensation loop then walks VE down to 1.28 V at about 13 mV/us: the mean is 181 mV low at 50 us, 51 mV low at 72 us and 16 mV low at 80 us. It last lies outside 20 mV at 77.9 us, and the next period, centred 79.0 us after the start (77.0 us after EN), is the one reported. The mean is still moving during the full-scale window (from 3 mV low at 85 us to 5 mV high at 90 us), so the final value it is judged against carries a few millivolts of the same drift. The run was made on commit 3d72e8d, before the reworked compensation loop.
