@@ -4,13 +4,15 @@ CROSSINGS_BENCHES := opamp ramp_check schmitt_check shifters oscillator_drawn ji
 CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),build/crossings/$(bench)-$(corner).log)) \
 	build/crossings/sequencing-tt.log
 
-.PHONY: crossings
+.PHONY: crossings crossings_force
 
-# at most two at once: make -j2 crossings
-crossings: cosim extracted $(CROSSINGS_RUNS)
+# at most two at once, and on past a failed run: make -j2 -k crossings
+crossings: $(CROSSINGS_RUNS)
 
-# bench and corner from the log's name, which ends at the last hyphen
-build/crossings/%.log:
+# every run is made again on each call; bench and corner come from the log's name, split at its hyphen
+build/crossings/%.log: crossings_force | cosim extracted
 	mkdir -p build/crossings
 	signoff sim $(CROSSINGS_CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
-		--out build/crossings/$* > $@.part 2>&1 && mv $@.part $@
+		--out build/crossings/$* > $@.part 2>&1; status=$$?; mv $@.part $@; exit $$status
+
+crossings_force:
