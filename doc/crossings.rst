@@ -59,7 +59,7 @@ Every run is one ``signoff sim`` call with its own output folder:
 
    signoff sim benches/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH-CORNER
 
-``make -j2 -k crossings`` reruns them all, and writes each run's output to ``build/crossings/BENCH-CORNER.log``. The op-amp bench simulates the op-amp from its extracted layout (Magic, capacitance only), and oscillator_drawn the drawn core from its extracted netlist with merged fingers. Every other bench simulates the schematic of the leaves it instantiates. The fullscale, jitter and oscillator_drawn benches each find the corner's calibrated code by their own search and measure at it.
+``make -j2 -k crossings`` reruns them all, and writes each run's output to ``build/crossings/BENCH-CORNER.log``. A drawn cell is simulated from its extracted layout (Magic, capacitance only). The op-amp is extracted on its own where a testbench instantiates it alone (opamp, ramp_check and the noise analyses of jitter), and the core from its netlist with merged fingers wherever a testbench instantiates vfc_oscillator or vfc_core (fullscale, oscillator_drawn, loop, low_input, sequencing and the code search of jitter). Every other cell is simulated from its schematic. The fullscale, jitter and oscillator_drawn benches each find the corner's calibrated code by their own search and measure at it.
 
 Results
 -------
