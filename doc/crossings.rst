@@ -70,7 +70,7 @@ Every figure below comes from one run of
 
    signoff sim benches/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH-CORNER
 
-with BENCH from the first column and CORNER from the column heading, on commit 3d72e8d of this branch (before the phase lead across R5 and the reworked compensation loop). The source column gives what was simulated for the cells under test: the extracted core is the drawn ``vfc_oscillator`` from its extracted netlist, with the schematics of the cells around it.
+with BENCH from the first column and CORNER from the column heading, on the circuit of commit b3bce69, which the later commits of this branch leave unchanged (before the phase lead across R5 and the reworked compensation loop). The source column gives what was simulated for the cells under test: the extracted core is the drawn ``vfc_oscillator`` from its extracted netlist, with the schematics of the cells around it.
 
 .. list-table::
    :header-rows: 1
@@ -268,9 +268,35 @@ with BENCH from the first column and CORNER from the column heading, on commit 3
      - -7.60
      - 
 
+   * - low_input, ``freq_khz``
+     - extracted core
+     - 13.43
+     - 13.10
+     - 14.27
+     - 10.39
+     - 
+
+   * - low_input, ``ve_min_v``
+     - extracted core
+     - 0.414
+     - 0.495
+     - 0.663
+     - 0.573
+     - 
+
+   * - low_input, ``ve_max_v``
+     - extracted core
+     - 2.014
+     - 2.071
+     - 2.070
+     - 2.298
+     - 
+
 Every row of the specification that these benches print holds at every crossing: opamp_stability, duty_cycle, jitter, loop_stability and, on the drawn core alone, fs_frequency_calibrated. The loop bench saw no overshoot at any crossing, which reads as 75 degrees or more.
 
 Two budgets of the architecture are missed, as they are at the locked corners. The two ramp slopes differ by 2.3 to 4.2 % against 2 %, worst at ss_bcs_hot, where ramp_check reads 3.61 V/us up and 3.77 V/us down. The loop delay td exceeds 7 ns with slow devices against fast passives: at ss_bcs_cold the fullscale triangle turns at 2.2801 V and 0.7258 V, 1.554 V peak to peak against a hysteresis of 1.500 V, on ramps of 3.05 and 3.15 V/us, which gives 8.79 ns. At ss_bcs_hot it is 1.549 V and 8.06 ns. Both lie in vfc_opamp, vfc_ramp and vfc_schmitt, which were not changed for this page.
+
+The low_input testbench runs at code 14 and 1 % of full scale on the compensation loop of this commit, before its slow mode. As at tt, the loop follows the triangle within each period: VE swings between 0.41 and 2.30 V over the crossings. Code 14 is not the calibrated code at any crossing, so the frequency that is due there was not measured and the error of the readings is not given. The rows that the reworked loop adds for low input and for the return from zero input were not run, because the rework had not reached this branch.
 
 The fast passives set the calibrated code, whatever the devices: codes 25 and 27 with bcs passives, and 5 at ff_wcs_cold. ss_bcs_cold leaves four codes above its calibrated code, one more than ff_cold among the locked corners.
 
@@ -312,4 +338,4 @@ The sequencing testbench (``benches/sequencing.sp``) runs the whole circuit with
      -
      -
 
-The calibration finishes and the mean settles in time, but with 3 us to spare, against 20.3 us after EN in the startup testbench at tt. The preset of C2 acts only while EN is low, so here it is over before VDD arrives. VE rises to 2.21 V by 12 us and the triangle's mean starts 270 mV below its final value. The compensation loop then walks VE down to 1.28 V at about 13 mV/us: the mean is 181 mV low at 50 us, 51 mV low at 72 us and 16 mV low at 80 us. It last lies outside 20 mV at 77.9 us, and the next period, centred 79.0 us after the start (77.0 us after EN), is the one reported. The mean is still moving during the full-scale window (from 3 mV low at 85 us to 5 mV high at 90 us), so the final value it is judged against carries a few millivolts of the same drift. The run was made on commit 3d72e8d, before the reworked compensation loop.
+The calibration finishes and the mean settles in time, but with 3 us to spare, against 20.3 us after EN in the startup testbench at tt. The preset of C2 acts only while EN is low, so here it is over before VDD arrives. VE rises to 2.21 V by 12 us and the triangle's mean starts 270 mV below its final value. The compensation loop then walks VE down to 1.28 V at about 13 mV/us: the mean is 181 mV low at 50 us, 51 mV low at 72 us and 16 mV low at 80 us. It last lies outside 20 mV at 77.9 us, and the next period, centred 79.0 us after the start (77.0 us after EN), is the one reported. The mean is still moving during the full-scale window (from 3 mV low at 85 us to 5 mV high at 90 us), so the final value it is judged against carries a few millivolts of the same drift. The run was made on the circuit of commit b3bce69, before the reworked compensation loop.
