@@ -338,4 +338,4 @@ The sequencing testbench (``benches/sequencing.sp``) runs the whole circuit with
      -
      -
 
-The calibration finishes and the mean settles in time, but with 3 us to spare, against 20.3 us after EN in the startup testbench at tt. The preset of C2 acts only while EN is low, so here it is over before VDD arrives. VE rises to 2.21 V by 12 us and the triangle's mean starts 270 mV below its final value. The compensation loop then walks VE down to 1.28 V at about 13 mV/us: the mean is 181 mV low at 50 us, 51 mV low at 72 us and 16 mV low at 80 us. It last lies outside 20 mV at 77.9 us, and the next period, centred 79.0 us after the start (77.0 us after EN), is the one reported. The mean is still moving during the full-scale window (from 3 mV low at 85 us to 5 mV high at 90 us), so the final value it is judged against carries a few millivolts of the same drift. The run was made on the circuit of commit b3bce69, before the reworked compensation loop.
+The calibration finishes and the mean settles in time, but with 3 us to spare, against 20.3 us after EN in the startup testbench at tt in the sign-off run that the README records. The preset of C2 acts only while EN is low, so here it is over before VDD arrives. VE rises to 2.21 V by 12 us (times from the start of the run) and the triangle's mean starts 270 mV below its final value. The compensation loop then walks VE down to 1.28 V at about 13 mV/us: the mean is 181 mV low at 50 us, 51 mV low at 72 us and 16 mV low at 80 us. It last lies outside 20 mV at 77.9 us, and the next period, centred 79.0 us after the start (77.0 us after EN), is the one reported. The mean is still moving during the full-scale window (from 3 mV low at 85 us to 5 mV high at 90 us), so the final value it is judged against carries a few millivolts of the same drift. The run was made on the circuit of commit b3bce69, before the reworked compensation loop.
