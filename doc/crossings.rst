@@ -64,13 +64,7 @@ Every run is one ``signoff sim`` call with its own output folder:
 Results
 -------
 
-Every figure below comes from one run of
-
-.. code-block:: text
-
-   signoff sim benches/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH-CORNER
-
-with BENCH from the first column and CORNER from the column heading, on the circuit of commit b3bce69, which the later commits of this branch leave unchanged (before the phase lead across R5 and the reworked compensation loop). The source column gives what was simulated for the cells under test: the extracted core is the drawn ``vfc_oscillator`` from its extracted netlist, with the schematics of the cells around it.
+Every figure below comes from the run above with BENCH from the first column and CORNER from the column heading, on the circuit of commit b3bce69, which the later commits of this branch leave unchanged (before the phase lead across R5 and the reworked compensation loop). The source column gives what was simulated for the cells under test: the extracted core is the drawn ``vfc_oscillator`` from its extracted netlist, with the schematics of the cells around it.
 
 .. list-table::
    :header-rows: 1
