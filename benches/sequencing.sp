@@ -28,7 +28,6 @@ Rin vin_source vin 1k
 Vclk clk_pulse 0 pulse(0 {vddl} 0.5u 0.5n 0.5n 15.125n 31.25n 2608)
 Bclk clk_source 0 v = v(clk_pulse) * (v(done) < {0.5*vddl} ? 1 : 0)
 Rclk clk_source clk 50
-Cclk clk 0 5f
 Ven en_source 0 pwl(0 0 2u 0 2.0005u {vddl})
 Ren en_source en_drive 50
 Xen_buffer en en_drive vddl 0 sg13g2_buf_1
@@ -41,7 +40,7 @@ Xload fout_load fout vddl 0 sg13g2_buf_1
 save v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.preset)
 option reltol=2e-4
 stop when v(done) > 0.9
-tran 2n 105u 0 10n
+tran 2n 105u 0 20n
 delete all
 alter @vclk[pulse] = [ 0 0 0 0.5n 0.5n 15.125n 1 1 ]
 resume

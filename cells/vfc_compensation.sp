@@ -1,9 +1,32 @@
 * vfc_compensation
-.subckt vfc_compensation tri vmid ve preset nbias pbias vdd vss
+.subckt vfc_compensation tri vmid ve sw done preset nbias pbias vdd vss
 
-* ota tail
+* fast ota, on until the first sw edge after done
 * a fifth of the bias unit's W/L: about 2 uA, so gm_eff = 4 I/VDD = 2.4 uS and the crossover is near 13 kHz
-XMtail tail nbias vss vss sg13_hv_nmos w=8u l=20u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+XMtail tail gtail vss vss sg13_hv_nmos w=8u l=20u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+
+* tail gate from nbias in the fast mode
+XMgn nbias fast gtail vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* fast path off
+* the OTA's lag leaves vd 9 mV off its period mean at the sw edge at full scale, so the fast current is
+* not cut at once: 50 nA discharges the tail gate (about 0.7 pF), and the current fades over about
+* 4 us, several periods, so vd ends at its mean
+XMgs gtail slow gsink vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMgi gsink nbias vss vss sg13_hv_nmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+
+* mirror gates to the rails some 4 to 10 us after the edge, once the fast current has faded; a mirror
+* left to discharge its own gates would feed vd a decaying nA for hundreds of us
+XMrp fade slow vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrs fade slow fsink vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMri fsink nbias vss vss sg13_hv_nmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* 0.3 pF, so fade falls 0.17 V/us
+XCfade fade vss cap_cmim w=14u l=14u
+XMfin faded fade vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfip faded fade vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMoffa dtri fade vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMoffb dmid fade vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMoffc dn faded vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * input pair, tri high pulls vd down
 * W*L 32 um2: offset sigma 7 mV*um/sqrt(32) = 1.24 mV each, 1.75 mV for the pair
@@ -24,7 +47,58 @@ XMp4 pc dmid vdd vdd sg13_hv_pmos w=4u l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=
 XMn1 dn dn vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMn2 nc dn vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* output cascodes
+* slow ota, always on
+* the pair and every diode run at 1 uA, and the output mirrors cut the current 100 times, so that no
+* node in the path is slower than about 0.5 us; a path at 10 nA throughout kept its gates settling for
+* some 50 us (same overdrive and area at 200 times less current)
+XMst tails nbias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* slow input filter, 1 MOhm and 5 pF
+* the full-scale triangle reaches the pair at about 20 mV, where the pair is linear and the 100:1
+* mirrors stay in strong inversion; on the bare triangle they swung into weak inversion every half period,
+* where their ratio is not kept, and the balance moved 31 mV. The gate draws no current, so the filter
+* keeps the mean, and a linear filter keeps the triangle's half-wave symmetry
+XRf tri trislow vss rppd w=0.5u l=1872u
+XCf trislow vss cap_cmim w=57.7u l=57.7u
+
+* slow input pair, as the fast one
+XMsintri dtris trislow tails vss sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+XMsinmid dmids vmid tails vss sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+
+* slow mirrors, all of one unit, 0.4u by 40u
+* diodes are ten units in parallel (W/L 0.1 at 1 uA), 100:1 outputs ten in series (W/L 0.001 at 10 nA),
+* so every device keeps the fast mirrors' overdrive at 160 um2. Ten in series gave 1.7% (PMOS) and
+* 4.5% (NMOS) more than a hundredth of ten in parallel, so the NMOS output units are 41.2u long,
+* which brings the two paths within 0.3%
+XMsp1 dtris dtris vdd vdd sg13_hv_pmos w=4u l=40u ng=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMsp2 dmids dmids vdd vdd sg13_hv_pmos w=4u l=40u ng=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* down path, 1:1 at 1 uA into the NMOS diode
+XMsp3 dns dtris vdd vdd sg13_hv_pmos w=4u l=40u ng=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMsn1 dns dns vss vss sg13_hv_nmos w=4u l=40u ng=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* up path output
+XMup1 up1 dmids vdd vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup2 up2 dmids up1 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup3 up3 dmids up2 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup4 up4 dmids up3 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup5 up5 dmids up4 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup6 up6 dmids up5 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup7 up7 dmids up6 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup8 up8 dmids up7 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup9 up9 dmids up8 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMup10 pc dmids up9 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* down path output
+XMdown1 down1 dns vss vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown2 down2 dns down1 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown3 down3 dns down2 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown4 down4 dns down3 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown5 down5 dns down4 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown6 down6 dns down5 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown7 down7 dns down6 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown8 down8 dns down7 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown9 down9 dns down8 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMdown10 nc dns down9 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+
+* output cascodes, shared by both paths
 * gm*ro near 100 each: Rout above 5 GOhm, DC gain with gm_eff above 5000
 XMpc vd pcas pc vdd sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMnc vd ncas nc vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -50,8 +124,77 @@ XMd ve ve vss vss sg13_hv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.
 * vd balances within 0.2 V of VMID at every corner, so VMID serves as the preset level
 XMpre vd preset vmid vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
+* mode flip-flop, done sampled at each rising sw edge and cleared by the preset
+* the edge starts the fade of the fast current below
+XMck1n swb sw vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMck1p swb sw vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMck2n swd swb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMck2p swd swb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* master, open while sw is low
+XMt1n done swb master vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMt1p done swd master vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMm1n masterb master vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMm1p masterb master vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMm2n masterf masterb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMm2p masterf masterb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMt2n masterf swd master vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMt2p masterf swb master vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* slave, open while sw is high; slow = nor(slave, preset)
+XMt3n masterb swd slave vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMt3p masterb swb slave vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMnor1n slow slave vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMnor2n slow preset vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMnor1p nor1 slave vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMnor2p slow preset nor1 vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMs2n slavef slow vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMs2p slavef slow vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMt4n slavef swb slave vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMt4p slavef swd slave vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* fast, the complement
+XMfn fast slow vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMfp fast slow vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* hold
+* with the input at zero the loop drives the first inverter's threshold outward without end; a replica
+* of that inverter senses the threshold at the upper limit, and a clamp on vd stops it there, so that
+* both triangle thresholds stay inside the op-amp's swing
+* limit at VDD/2, 2.4 MOhm in all, 1.5 uA at 3.6 V
+XRhu vdd upper vss rppd w=0.5u l=2340u
+XRhl upper vss vss rppd w=0.5u l=2340u
+
+* replica of inv1 at an eighth of its width and four times its length: up to 9 uA, threshold 0.08
+* to 0.14 V below inv1's at the limit over the corners, which the limit allows for; inv1 then stops
+* near 0.53 VDD, inside the 0.58 VDD that the op-amp's swing allows at 3.0 V
+XMru2 repu upper vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMru3 repu upper repus vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMru4 repus ve vss vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* upper limit: repu rises past the threshold; it sits a few hundred mV above ground at the operating
+* point, where the second stage's NMOS stays off, so the PMOS clamp sees VDD on its gate
+XMh2n clampu repu hold_on vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMh2p clampu repu vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* the hold acts in the slow mode alone: the fast mode's ripple at 10% input, +-0.25 V on vd, reaches
+* the limit, and a clamp acting every period there stopped the loop bench's fast loop
+XMh2s hold_on slow vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMh2f clampu slow vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 0.2 pF on the gate slows the second stage; with none or 50 fF the loop bench at tt stopped near 8 us with
+* a time step too small
+XCclampu clampu vss cap_cmim w=11.5u l=11.5u
+* sinks the fast OTA's 2 uA near the limit; at W/L 0.2 vd had to reach
+* 1.94 V at ss_cold to sink it, and the upper threshold left the op-amp's swing
+XMclampu vss clampu vd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* no lower limit: below 0.47 VDD the first inverter's threshold flattens out as M4 saturates, which
+* keeps the lower threshold 0.06 to 0.13 V inside the swing; a lower clamp from a second replica
+* conducted at the balance at ff_cold (251 uA with vd at 1.815 V) and bent the transfer there
+
 * wire loads
 Cw1 tail vss 5f
+Cw20 gtail vss 5f
+Cw21 faded vss 5f
 Cw2 dtri vss 5f
 Cw3 dmid vss 5f
 Cw4 dn vss 5f
@@ -61,4 +204,13 @@ Cw7 vd vss 20f
 Cw8 pcas vss 5f
 Cw9 ncas vss 5f
 Cw10 ve vss 10f
+Cw11 tails vss 5f
+Cw12 dtris vss 5f
+Cw13 dmids vss 5f
+Cw14 dns vss 5f
+Cw15 slow vss 5f
+Cw16 fast vss 10f
+Cw17 upper vss 5f
+Cw18 repu vss 5f
+Cw19 clampu vss 5f
 .ends vfc_compensation
