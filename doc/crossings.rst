@@ -64,7 +64,7 @@ Every run is one ``signoff sim`` call with its own output folder:
 Results
 -------
 
-Every figure below comes from the run above with BENCH from the first column and CORNER from the column heading, on the circuit of commit b3bce69, which the later commits of this branch leave unchanged (before the phase lead across R5 and the reworked compensation loop). The source column gives what was simulated for the cells under test: the extracted core is the drawn ``vfc_oscillator`` from its extracted netlist, with the schematics of the cells around it.
+Every figure below comes from the run above with BENCH from the first column and CORNER from the column heading. The loop rows were run on the circuit of commit 39a80b9, which holds the compensation loop's slow mode and hold and the phase lead across R5. Every other row was run earlier, on the circuit of commit b3bce69, which has neither, and was not run again after the merge. The source column gives what was simulated for the cells under test: the extracted core is the drawn ``vfc_oscillator`` from its extracted netlist, with the schematics of the cells around it.
 
 .. list-table::
    :header-rows: 1
@@ -248,49 +248,28 @@ Every figure below comes from the run above with BENCH from the first column and
 
    * - loop, ``phase_margin_deg``
      - extracted core
-     - 74.9
-     - 75.5
      - 75.9
      - 75.9
-     - at least 45 deg (loop_stability), met
+     - 74.5
+     - 0 (172 % overshoot)
+     - at least 45 deg (loop_stability), not met at ff_wcs_cold
 
    * - loop, ``mean_before_step_mv``
      - extracted core
-     - -3.45
-     - -3.61
-     - -6.66
-     - -7.60
+     - -3.39
+     - -3.53
+     - -6.63
+     - 489.7
      - 
 
-   * - low_input, ``freq_khz``
-     - extracted core
-     - 13.43
-     - 13.10
-     - 14.27
-     - 10.39
-     - 
 
-   * - low_input, ``ve_min_v``
-     - extracted core
-     - 0.414
-     - 0.495
-     - 0.663
-     - 0.573
-     - 
 
-   * - low_input, ``ve_max_v``
-     - extracted core
-     - 2.014
-     - 2.071
-     - 2.070
-     - 2.298
-     - 
 
-Every row of the specification that these benches print holds at every crossing: opamp_stability, duty_cycle, jitter, loop_stability and, on the drawn core alone, fs_frequency_calibrated. The loop bench saw no overshoot at any crossing, which reads as 75 degrees or more.
+Every row of the specification that these benches print holds at every crossing, opamp_stability, duty_cycle, jitter and, on the drawn core alone, fs_frequency_calibrated, except loop_stability at ff_wcs_cold. On the merged circuit the loop testbench there reads a 172 % overshoot and 0 deg: the triangle's period mean sits about 985 mV above VDD/2 from 50 to 140 us with VE near 1.12 V, returns to within 2 mV of VDD/2 from 160 to 300 us, and is 999 mV high again at 400 us, so the oscillator sticks with TRI high for long stretches. The same testbench read 75.9 deg there on the circuit of commit b3bce69, before the slow mode, hold and phase lead. The cause lies in vfc_compensation or vfc_schmitt, which were not changed here, and was not found in the time given.
 
 Two budgets of the architecture are missed, as they are at the locked corners. The two ramp slopes differ by 2.3 to 4.2 % against 2 %, worst at ss_bcs_hot, where ramp_check reads 3.61 V/us up and 3.77 V/us down. The loop delay td exceeds 7 ns with slow devices against fast passives: at ss_bcs_cold the fullscale triangle turns at 2.2801 V and 0.7258 V, 1.554 V peak to peak against a hysteresis of 1.500 V, on ramps of 3.05 and 3.15 V/us, which gives 8.79 ns. At ss_bcs_hot it is 1.549 V and 8.06 ns. Both lie in vfc_opamp, vfc_ramp and vfc_schmitt, which were not changed for this page.
 
-The low_input testbench runs at code 14 and 1 % of full scale on the compensation loop of this commit, before its slow mode. As at tt, the loop follows the triangle within each period: VE swings between 0.41 and 2.30 V over the crossings. Code 14 is not the calibrated code at any crossing, so the frequency that is due there was not measured and the error of the readings is not given. The rows that the reworked loop adds for low input and for the return from zero input were not run, because the rework had not reached this branch.
+The reworked loop's own testbenches (low_input, over eight points down to 1 % of full scale, and zero_return) were not run at the crossings, for lack of time after the merge. On the circuit of commit b3bce69 the earlier low_input testbench (code 14, 1 % of full scale) read 13.43, 13.10, 14.27 and 10.39 kHz at ff_hot, ss_bcs_hot, ss_bcs_cold and ff_wcs_cold, with VE swinging between 0.41 and 2.30 V. That is the loop following the triangle within each period, which the slow mode was added to stop.
 
 The fast passives set the calibrated code, whatever the devices: codes 25 and 27 with bcs passives, and 5 at ff_wcs_cold. ss_bcs_cold leaves four codes above its calibrated code, one more than ff_cold among the locked corners.
 
@@ -301,7 +280,7 @@ The sequencing testbench (``benches/sequencing.sp``) runs the whole circuit with
 
 .. code-block:: text
 
-   signoff sim benches/crossings.toml sequencing --corner tt --out build/crossings/sequencing-tt
+   signoff sim benches/crossings.toml sequencing --corner tt --out build/crossings/sequencing-tt-direct
 
 .. list-table::
    :header-rows: 1
