@@ -291,24 +291,24 @@ The sequencing testbench (``benches/sequencing.sp``) runs the whole circuit with
      - Limit
      - Met
    * - Calibration done after EN (``done_us``)
-     - 67.5 us
+     - 66.6 us
      - at most 80 us
      - yes
    * - Triangle mean within 20 mV of final, after EN (``mean_settle_us``)
-     - 77.0 us
+     - 66.0 us
      - at most 80 us
      - yes
    * - Full-scale frequency (``fs_freq_mhz``)
-     - 0.9932 MHz
+     - 0.9986 MHz
      - 0.98 to 1.02 MHz
      - yes
    * - Mid-scale error (``mid_error_pct``)
-     - -0.53 %FS
+     - 0.08 %FS
      - -2 to 2 %FS
      - yes
    * - Calibrated code (``trim_code``)
-     - 14
+     - 15
      -
      -
 
-The calibration finishes and the mean settles in time, but with 3 us to spare, against 20.3 us after EN in the startup testbench at tt in the sign-off run that the README records. The preset of C2 acts only while EN is low, so here it is over before VDD arrives. VE rises to 2.21 V by 12 us (times from the start of the run) and the triangle's mean starts 270 mV below its final value. The compensation loop then walks VE down to 1.28 V at about 13 mV/us: the mean is 181 mV low at 50 us, 51 mV low at 72 us and 16 mV low at 80 us. It last lies outside 20 mV at 77.9 us, and the next period, centred 79.0 us after the start (77.0 us after EN), is the one reported. The mean is still moving during the full-scale window (from 3 mV low at 85 us to 5 mV high at 90 us), so the final value it is judged against carries a few millivolts of the same drift. The run was made on the circuit of commit b3bce69, before the reworked compensation loop.
+These figures are from the circuit of commit 39a80b9, with the reworked compensation loop: the mean settles 14 us before the limit. An earlier run on the circuit of commit b3bce69 (preset only while EN is low) read DONE at 67.5 us and the mean settled at 77.0 us after EN, 3 us inside the limit, because VE rose to 2.21 V when VDD arrived and the mean started 270 mV low (see the note on enable before the analog supply).
