@@ -1,0 +1,18 @@
+CROSSINGS_CONFIG := benches/crossings.toml
+CROSSINGS_CORNERS := ff_hot ss_bcs_hot ss_bcs_cold ff_wcs_cold
+CROSSINGS_BENCHES := opamp ramp_check schmitt_check shifters oscillator_drawn jitter fullscale loop low_input zero_return
+CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),build/crossings/$(bench)-$(corner).log)) \
+	build/crossings/sequencing-tt.log
+
+.PHONY: crossings crossings_force
+
+# at most two at once, and on past a failed run: make -j2 -k crossings
+crossings: $(CROSSINGS_RUNS)
+
+# every run is made again on each call; bench and corner come from the log's name, split at its hyphen
+build/crossings/%.log: crossings_force | cosim extracted
+	mkdir -p build/crossings
+	signoff sim $(CROSSINGS_CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
+		--out build/crossings/$* > $@.part 2>&1; status=$$?; mv $@.part $@; exit $$status
+
+crossings_force:
