@@ -7,7 +7,7 @@ fenrampvfc is a ratiometric voltage-to-frequency converter IP for bridge sensors
 so an input that tracks the supply gives the same frequency at any supply. A slow loop moves the switching threshold of the Schmitt trigger's first inverter so that the triangle stays centred on mid-rail (threshold automatic compensation, after Harada et al., "Design of a Threshold Automatic Compensation Circuit for a Voltage Controlled Oscillator Using a Schmitt-Trigger Circuit with CMOS Inverters", section 3.3). After enable, a calibration block on the 1.2 V rail trims C1 in 5 bits until eight output periods last 256 cycles of the 32 MHz clock, which sets 1.000 MHz at full scale. It applies digitally the idea of Linares-Barranco et al., "Frequency Tuning Loop for VCOs", section II.
 
 ```
-                        vfc_integrator
+                        vfc_oscillator (drawn)
  VIN ──┐              R1                 C1 + trim
  VFS ──┴─[select]──┬──/\/\──┬──────────────┤├─────────┐
           (SEL)    │          │ V−                      │
@@ -18,17 +18,18 @@ so an input that tracks the supply gives the same frequency at any supply. A slo
                    │          │
                   VMID        M1 ──── VMID        (gate: SW)
 
-                        vfc_schmitt
- TRI ── R5 ──┬── X ──[INV1]──[INV2]──┬── Q ──[buffers]──── SW, FOUT_HV
-             └────────── R6 ─────────┘
+       ┌─ Cs ─┐
+ TRI ──┴─ R5 ─┴─┬── X ──[INV1]──[INV2]──┬── Q ──[buffers]──── SW, FOUT_HV
+                └────────── R6 ─────────┘
                  INV1's NMOS source ── M4 (gate: VE) ── VSS
 
                         vfc_compensation
- TRI, VMID ──[OTA]── VD (C2 to VSS) ──[inverting stage]──── VE
+ TRI, VMID ──[OTA, fast until DONE, then slow]── VD (C2 to VSS) ──[inverting stage]──── VE
+                                    hold on VD from a replica of INV1, after DONE
 
                         1.2 V logic
  CLK, EN ────────────[vfc_calibration]──── TRIM[4:0], SEL, DONE
- FOUT_HV ─[vfc_shift_down]─ FOUT ─┘   TRIM[4:0], SEL, EN ─[vfc_shift_up ×7]─ trim, select, C2 preset
+ FOUT_HV ─[vfc_shift_down]─ FOUT ─┘   TRIM[4:0], SEL, EN, DONE ─[vfc_shift_up ×8]─ trim, select, C2 preset, mode
 ```
 
 ## Ports
