@@ -29,7 +29,7 @@ Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control
 save v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset)
-* reltol 2e-4 moved fs_freq_mhz by 0.003% and td by 0.08% against 1e-4 on this deck, for 14% fewer iterations
+* reltol 2e-4 moved fs_freq_mhz by 0.003% and td by 0.08% against 1e-4 on this deck (schematic core), for 14% fewer iterations
 option reltol=2e-4
 stop when v(done) > 0.9
 tran 2n 105u 0 20n

@@ -59,21 +59,21 @@ Before design work the architecture was checked for faults that a concrete case 
      - CI at ff_cold: supply 3.60 V, switch gates 3.64 V, shifters 3.61 V, select 3.65 V, VE 1.43 V; above the 3.3 V rating as the tool notes say, to be stated in the datasheet
    * - Below about 2.5% of full scale the compensation loop follows the triangle and corrupts the frequency.
      - high
-     - Not fixed yet. The proposed fix cuts the OTA current after DONE and holds C2 while FOUT has stopped.
-     - low_input bench at tt, code 14 (run by hand, no locked row); listed as low_input in signoff/pending
-     - 11.95 kHz where 9.99 kHz is due, with VE swinging 0.56 to 2.21 V, so the case holds
+     - A slow mode after DONE and a hold; see the second round below (findings 11 and 20 there).
+     - low_input and zero_return benches, rows of the project's own
+     - see the second round
    * - The core is never laid out, checked or extracted as one circuit, so a swapped wire between leaves or 25 fF of V- to TRI coupling passes every check.
      - high
-     - Not built yet. The layout item in signoff/pending now asks for the four leaves placed and routed as one core cell, with its DRC, LVS and extraction used in the startup and model benches.
-     - none yet
-     - open, listed as layout
+     - The core is drawn as one cell, vfc_oscillator, by a gdstk script, with R1/R4, R2/R3 and R5/R6 in common centroid and the trim units inside a ring of dummies. Every bench that uses the core simulates its extracted netlist.
+     - DRC, LVS and extraction in signoff/vfc_oscillator.toml; the planted layout fault (R6 drawn as one unit), caught by LVS
+     - SIGNOFF PASS for vfc_oscillator and vfc_opamp; V- carries 93.6 fF of wiring, 4.3 fF of it to TRI (0.2% of C1)
    * - INL is measured at code 14, which understates the loop-delay INL at corners that calibrate to another code.
      - medium
-     - Not fixed yet. The benches at a fixed code should run at each corner's calibrated code from the startup run.
-     - none yet; listed as calibrated_code
-     - open
+     - fullscale, linearity, jitter, low_input and zero_return find the corner's calibrated code by a search in the deck (second round, finding 13).
+     - the benches' trim_code figures
+     - see the second round
    * - A model that reads too low passes both model agreement rows, which have only a maximum.
      - medium
-     - The model is not built yet. Its description in signoff/pending requires both figures as absolute differences and a test with a model that runs too fast and one that runs too slow.
+     - The locked rows now hold the signed difference between -1.5 and 1.5%. The model is not built yet.
      - none yet
      - open, listed as model

@@ -11,6 +11,6 @@ The startup bench of the first cut took 1026 to 1506 s a corner where it was bui
 
 Tried and dropped: a smooth clock from a behavioural source with no breakpoints (73,235 against 41,628 iterations on an 8 us copy, from rejected steps at its corners), and a digital oscillator through a DAC bridge (46,382 against 35,306), which sets breakpoints of its own. With the clock held, a time step left free read more iterations than a 10 ns limit (97,567 against 78,441 on a 25 us copy), because long steps ran into the reversals and were rejected.
 
-Fix: CLK is sensed at the pin through its 50 Ohm source, with no kit buffer and no capacitor. DONE gates the pulse at its own edge, and the deck then stops the pulse source with ``stop when``, ``alter`` and ``resume``. The windows move up to DONE (full scale 82 to 92 us, half scale from 92 us, mid-scale 95 to 105 us). The step limit is 20 ns, with trtol 2 for the deck's XSPICE devices (``set xtrtol=2``) as for every other deck, and reltol 2e-4 in this deck alone, which moved fs_freq_mhz by 0.003% and td_ns by 0.08% against 1e-4 on the same deck at tt. The drawn core is simulated from Magic's netlist with its parallel fingers merged into one device with a multiplier (``layout/merge_fingers.py``), which the kit's models scale exactly, mismatch included.
+Fix: CLK is sensed at the pin through its 50 Ohm source, with no kit buffer and no capacitor. DONE gates the pulse at its own edge, and the deck then stops the pulse source with ``stop when``, ``alter`` and ``resume``. The windows move up to DONE (full scale 82 to 92 us, half scale from 92 us, mid-scale 95 to 105 us). The step limit is 20 ns, with trtol 2 for the deck's XSPICE devices (``set xtrtol=2``) as for every other deck, and reltol 2e-4 in this deck alone, which moved fs_freq_mhz by 0.003% and td_ns by 0.08% against 1e-4 on a copy of this deck at tt with the schematic core. The drawn core is simulated from Magic's netlist with its parallel fingers merged into one device with a multiplier (``layout/merge_fingers.py``), which the kit's models scale exactly, mismatch included.
 
-Result: 493 s at tt and 711 s at ff_cold with eight simulations sharing the machine (``signoff sim signoff/fenrampvfc.toml startup --corner tt`` and ``--corner ff_cold``, extracted core, before the CLK capacitor was dropped). The 8-minute budget is still missed at the slower corners, and the remaining cost is listed as startup_runtime.
+Result: 493 s at tt and 711 s at ff_cold with eight simulations sharing the machine, before the CLK capacitor was dropped, and 475 s at tt after it with the slow-mode compensation cell, some 70 MOSFETs larger (``signoff sim signoff/fenrampvfc.toml startup --corner tt`` and ``--corner ff_cold``, extracted core). The 8-minute budget is still missed at the slower corners, and the remaining cost is listed as startup_runtime; the README gives the times of the CI run.

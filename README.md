@@ -43,10 +43,12 @@ so an input that tracks the supply gives the same frequency at any supply. A slo
 | VMID | input | VDD/2 | mid-rail reference |
 | IBIAS | input | 10 uA into the pin | bias current |
 | CLK | input | VDDL logic | 32 MHz reference clock, needed until DONE rises; it may stop after that |
-| EN | input | VDDL logic | low holds the calibration in reset and presets C2; its rise starts calibration |
+| EN | input | VDDL logic | low holds the calibration in reset and presets C2; its rise starts calibration, and must follow VDD, VMID and IBIAS once they have settled |
 | FOUT | output | VDDL logic | output square wave |
 | DONE | output | VDDL logic | calibration done, trim held |
 | TRIM[4:0] | output | VDDL logic | calibrated code, for test |
+
+C2 is preset only while EN is low, and a preset while VDD is still down leaves C2 empty. EN must therefore rise after the analog supply and references. With EN raised 8 us ahead of them the part still calibrated and settled within the limits at tt (DONE 66.6 us and the mean within 20 mV 66.0 us after EN, `signoff sim benches/crossings.toml sequencing --corner tt`, extracted core, commit 39a80b9, before the VMID decoupling), but no other corner was run that way.
 
 ## Results
 
@@ -71,14 +73,19 @@ Calibrated codes: 14 at tt and sf_cold, 3 at ss_hot, 4 at ss_cold, 28 at ff_cold
 
 ## Use
 
-    make sim     # startup bench at the typical corner, prints its figures
-    make test    # what CI runs: unit tests, then signoff run on every configuration
+    make sim         # startup bench at the typical corner, prints its figures
+    make test        # what CI runs: unit tests, the layout and its rule check, then signoff run on every configuration
+    make layout      # writes build/gds/vfc_oscillator.gds and vfc_opamp.gds from layout/oscillator.py
+    make rules       # the project's own check of LU.b and the wide-metal spacing rules on both GDS
+    make extracted   # Magic's netlist of the drawn core with its fingers merged, which the benches simulate
+    make plot        # remakes doc/vfc_oscillator.png from the GDS
+    make -j2 -k crossings   # every block's bench at the crossing corners, outside CI (doc/crossings.rst)
 
-`signoff sim signoff/fenrampvfc.toml low_input --corner tt` runs the oscillator at 1% of full scale, where the compensation loop still follows the triangle (listed as low_input in `signoff/pending`); no locked row uses it, so CI does not run it. `make tables` remakes the sizing tables in `fenrampvfc/tables/` from ngspice sweeps, and `make cosim` builds the Verilator library of the calibration logic that the benches load through d_cosim.
+`make tables` remakes the sizing tables in `fenrampvfc/tables/` from ngspice sweeps, and `make cosim` builds the Verilator library of the calibration logic that the benches load through d_cosim.
 
-The project needs the `signoff` command, which judges every bench at every corner against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list `signoff/pending`, which `make test` prints first.
+The project needs the `signoff` command, which judges every bench at every corner against the specification's limits, and runs DRC, LVS and extraction of the drawn cells with KLayout, Magic and netgen. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list `signoff/pending`, which `make test` prints first.
 
-Other tools used where they lie on the machine: ngspice 45 with the kit's OSDI models, Verilator, and Python 3 with NumPy and pytest (`requirements.txt`).
+Other tools used where they lie on the machine: ngspice 45 with the kit's OSDI models, Verilator, and Python 3 with NumPy, pytest, gdstk and the klayout module (`requirements.txt`).
 
 ## Layout of the project
 
@@ -88,7 +95,8 @@ Other tools used where they lie on the machine: ngspice 45 with the kit's OSDI m
 | `rtl/` | calibration logic and its d_cosim wrapper |
 | `benches/` | ngspice decks and their fixtures |
 | `fenrampvfc/` | measurement code, post-processing of the benches, sizing tables |
+| `layout/` | gdstk script of the drawn core, the rule script, the finger merge of the extracted netlist, the plot |
 | `flow/` | build of the co-simulation library |
-| `signoff/` | configuration, the copied limits, `pending` |
-| `doc/` | design review, design failure notes |
-| `tests/` | unit tests |
+| `signoff/` | configurations (the whole IP, the drawn core, the drawn op-amp), the copied limits, `pending` |
+| `doc/` | design review, layout, crossings, design failure notes |
+| `tests/` | unit tests, `cases/` (rule-check cases, written by a generator), `faults/` (planted faults) |
