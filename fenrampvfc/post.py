@@ -40,11 +40,7 @@ def mean_settling(times, tri, fout_h, vdd, start, final_window):
     return measure.settling_time(centres[upto], means[upto], final, MEAN_TOLERANCE_V), final
 
 
-def startup(folder):
-    times, vectors = read_wrdata(os.path.join(folder, "startup.txt"), STARTUP_VECTORS)
-    vdd = float(np.median(vectors["vdd"][times > 10e-6]))
-    vddl = float(np.median(vectors["vddl"][times > 10e-6]))
-
+def calibration_figures(times, vectors, vdd, vddl):
     done = measure.crossings(times, vectors["done"], vddl / 2, "rise")
     if len(done) == 0:
         raise MeasurementError("done never rose")
@@ -53,13 +49,19 @@ def startup(folder):
     settled, _ = mean_settling(times, vectors["tri"], vectors["fout_h"], vdd, ENABLE_S, FULL_WINDOW_S)
     report("mean_settle_us", (settled - ENABLE_S) * 1e6)
 
-    full = measure.frequency(times, vectors["fout"], vddl / 2, *FULL_WINDOW_S)
-    report("fs_freq_mhz", full / 1e6)
-    report("td_ns", 1e9 * reversal_delay(times, vectors["tri"], vdd, *FULL_WINDOW_S))
+    report("fs_freq_mhz", measure.frequency(times, vectors["fout"], vddl / 2, *FULL_WINDOW_S) / 1e6)
     mid = measure.frequency(times, vectors["fout"], vddl / 2, *MID_WINDOW_S)
     report("mid_error_pct", 100 * (mid - FULL_SCALE_HZ / 2) / FULL_SCALE_HZ)
-
     report("trim_code", trim_code(vectors, vddl))
+
+
+def startup(folder):
+    times, vectors = read_wrdata(os.path.join(folder, "startup.txt"), STARTUP_VECTORS)
+    vdd = float(np.median(vectors["vdd"][times > 10e-6]))
+    vddl = float(np.median(vectors["vddl"][times > 10e-6]))
+
+    calibration_figures(times, vectors, vdd, vddl)
+    report("td_ns", 1e9 * reversal_delay(times, vectors["tri"], vdd, *FULL_WINDOW_S))
     report("gate_max_supply_v", vectors["vdd"].max())
     report("gate_max_ve_v", vectors["ve"].max())
     report("gate_max_switch_v", vectors["sw"].max())
@@ -329,18 +331,7 @@ def sequencing(folder):
     vdd = float(np.median(vectors["vdd"][window]))
     vddl = float(np.median(vectors["vddl"][window]))
 
-    done = measure.crossings(times, vectors["done"], vddl / 2, "rise")
-    if len(done) == 0:
-        raise MeasurementError("done never rose")
-    report("done_us", (done[0] - ENABLE_S) * 1e6)
-
-    settled, _ = mean_settling(times, vectors["tri"], vectors["fout_h"], vdd, ENABLE_S, FULL_WINDOW_S)
-    report("mean_settle_us", (settled - ENABLE_S) * 1e6)
-
-    report("fs_freq_mhz", measure.frequency(times, vectors["fout"], vddl / 2, *FULL_WINDOW_S) / 1e6)
-    mid = measure.frequency(times, vectors["fout"], vddl / 2, *MID_WINDOW_S)
-    report("mid_error_pct", 100 * (mid - FULL_SCALE_HZ / 2) / FULL_SCALE_HZ)
-    report("trim_code", trim_code(vectors, vddl))
+    calibration_figures(times, vectors, vdd, vddl)
 
 
 BENCHES = {"startup": startup, "jitter": jitter, "fullscale": fullscale, "mismatch": mismatch,
