@@ -77,3 +77,83 @@ Before design work the architecture was checked for faults that a concrete case 
      - The locked rows now hold the signed difference between -1.5 and 1.5%. The model is not built yet.
      - none yet
      - open, listed as model
+
+Second round
+------------
+
+The first cut was read again as netlists and waveforms, run by ``.ci/run`` on a clean clone on a second machine of the same kind, and run at cases that its own benches did not cover. Each case below failed on the first cut. Results are from the sign-off run of this change unless a single-corner run is named; figures say whether the core was simulated extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 28 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - The startup bench ran into its 30-minute time-out at every corner on a second machine, so five rows had no figure.
+     - high
+     - CLK is sensed at the pin through its 50 Ohm source, the clock stops at DONE, the windows end at 105 us, the step limit is 20 ns with trtol 2, reltol is 2e-4 in this deck, and the extracted core's fingers are merged (see the note on the startup bench's cost).
+     - the CI run's own times
+     - @STARTUP_TIMES@
+   * - The compensation loop's ripple bends the transfer below half scale: 1% of full scale read 20% high, and the eight-point INL from 1% read 0.57 %FS at tt (1.04 at ss_cold, 0.70 at ff_cold), with VE swinging 1.4 to 1.7 V at 1%.
+     - high
+     - A slow mode after DONE: a second OTA path whose pair and diodes run at 1 uA behind a 1 MOhm, 5 pF filter, with 100:1 output mirrors at the fast path's overdrive (10 nA into C2); the fast current fades over about 4 us from an SW edge.
+     - low_input bench at tt, ss_cold and ff_cold (rows low_input_inl and low_input_ripple of the project's own)
+     - @LOW_INPUT@
+   * - After 300 us at zero input the first edge came 12.9 us after the input returned, and the next 30 us read 1.6% low.
+     - medium
+     - A hold on VD (finding 20).
+     - zero_return bench at tt, ss_cold and ff_cold (rows zero_return_edge and zero_return_frequency)
+     - @ZERO_RETURN@
+   * - The full-scale benches ran at code 14 at every corner, where the calibration picks 3 at ss_hot, 4 at ss_cold and 28 at ff_cold.
+     - medium
+     - fullscale, linearity, jitter, low_input and zero_return find the corner's code in the deck: runs at codes 0 and 31 give the period's line in the code, then the interpolated code and its nearer neighbour decide, keeping the period nearest 1 us. The mismatch bench stays at tt and code 14.
+     - the benches' trim_code against the startup bench's
+     - @CODES@
+   * - Each reversal kicks VMID by 270 mV for 0.3 ns through M1's gate into the 500 Ohm reference, and td read 6.2 to 10.3 ns against 7 ns.
+     - medium
+     - A phase lead, 0.51 pF cap_cmim across R5 (3.4 ns at tt, 2.6 to 4.3 ns over the corners), and 2.5 pF of VMID decoupling beside M1, which cuts the dip to 27 mV and keeps X clear of the first inverter's threshold after each reversal (9.4 and 8.0 mV at ss_hot).
+     - fullscale bench (td_ns) at every corner's code
+     - @TD@
+   * - The frequency drifts 191 ppm/°C after a 25 °C calibration, mostly from rppd's temperature coefficient.
+     - medium
+     - To be stated in the datasheet, with when to calibrate again.
+     - the datasheet's drift curve
+     - open: the datasheet is not built (listed)
+   * - The full-scale frequency moves 1.1%/V with the supply at a fixed code, through td.
+     - low
+     - To be stated in the datasheet; the phase lead halves td.
+     - the datasheet's supply figure
+     - open: the datasheet is not built (listed)
+   * - A slow mode on weak-inversion mirrors would move the settled mean by 30 to 40 mV at 3 sigma unseen.
+     - high
+     - Every slow-path device keeps the fast path's overdrive (W/L cut with the current at the same area); the mismatch bench judges both modes, the slow one from the net OTA current after the switch.
+     - mismatch bench, 30 samples at tt (mean_offset_mv, the worse mode)
+     - @MISMATCH@
+   * - The phase lead of a capacitor across R5 was planned twice too large.
+     - medium
+     - Sized from Cs·R5/3: 0.51 pF for 3.4 ns at tt.
+     - fullscale bench (td_ns)
+     - measured lead 3.39 ns at tt, 4.2 to 4.3 ns at the ss corners, 2.6 ns at ff_cold (single-corner runs, extracted)
+   * - The VD ripple was planned half its size: ±I·T/(4·C2) is ±25 mV at 1% after a hundredfold cut.
+     - medium
+     - The slow path delivers 10 nA (VD ripples 20 to 26 mV peak to peak at 1%).
+     - low_input_ripple row
+     - @RIPPLE@
+   * - A hold on a fixed VD window fails some corner, and without one a part parked at zero restarts late.
+     - high
+     - A replica of the first inverter at an eighth of its width, biased from the live VE at VDD/2, drives a clamp that stops VD where the threshold reaches the op-amp's swing. The hold acts once DONE is high, since the fast loop's ripple at 10% input reaches its limit. The lower limit is left out, because the first inverter's threshold flattens out there as M4 saturates, and a lower clamp conducted at the balance at ff_cold.
+     - zero_return bench, which parks the input at zero until DONE rises and for 200 us after
+     - @HOLD@
+   * - The startup fixes of the plan still missed the 8-minute budget, and a bisection for the code would cost some 70 CPU-minutes.
+     - high
+     - The step limit and reltol above, and a four-run code search.
+     - the CI run's own times
+     - @SEARCH@
+   * - With EN raised before the analog supply, the preset does nothing.
+     - medium
+     - The README states that EN rises after VDD, VMID and IBIAS have settled, with the figure of the run below.
+     - the sequencing deck, once at tt, outside CI
+     - DONE at 66.6 us and the mean within 20 mV at 66.0 us after EN, with EN 8 us ahead of the supplies (signoff sim benches/crossings.toml sequencing --corner tt, extracted core, commit 39a80b9)
