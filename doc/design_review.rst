@@ -96,27 +96,27 @@ The first cut was read again as netlists and waveforms, run by ``.ci/run`` on a 
      - high
      - CLK is sensed at the pin through its 50 Ohm source, the clock stops at DONE, the windows end at 105 us, the step limit is 20 ns with trtol 2, reltol is 2e-4 in this deck, and the extracted core's fingers are merged (see the note on the startup bench's cost).
      - the CI run's own times
-     - @STARTUP_TIMES@
+     - CI run of commit 7e2869a, eight simulations at once: 534 s (ss_hot), 620 s (tt), 1471 s (ff_cold), 1501 s (sf_cold) and 1616 s (ss_cold), extracted core; the 8-minute budget and half of the time-out are missed at the cold corners (listed as startup_runtime)
    * - The compensation loop's ripple bends the transfer below half scale: 1% of full scale read 20% high, and the eight-point INL from 1% read 0.57 %FS at tt (1.04 at ss_cold, 0.70 at ff_cold), with VE swinging 1.4 to 1.7 V at 1%.
      - high
      - A slow mode after DONE: a second OTA path whose pair and diodes run at 1 uA behind a 1 MOhm, 5 pF filter, with 100:1 output mirrors at the fast path's overdrive (10 nA into C2); the fast current fades over about 4 us from an SW edge.
      - low_input bench at tt, ss_cold and ff_cold (rows low_input_inl and low_input_ripple of the project's own)
-     - @LOW_INPUT@
+     - eight-point INL 0.100 %FS at ss_cold and 0.035 %FS at ff_cold (signoff sim ... low_input --corner ss_cold and ff_cold, extracted core); the ripple row is missed (finding 19)
    * - After 300 us at zero input the first edge came 12.9 us after the input returned, and the next 30 us read 1.6% low.
      - medium
      - A hold on VD (finding 20).
      - zero_return bench at tt, ss_cold and ff_cold (rows zero_return_edge and zero_return_frequency)
-     - @ZERO_RETURN@
+     - first edge 0.92 us after the return and the frequency 20 us later +0.03% from its settled value at tt, both thresholds inside the op-amp's swing by 0.35 V (signoff sim ... zero_return --corner tt, extracted core, before the VMID decoupling); ss_cold and ff_cold are judged in the CI run (README)
    * - The full-scale benches ran at code 14 at every corner, where the calibration picks 3 at ss_hot, 4 at ss_cold and 28 at ff_cold.
      - medium
      - fullscale, linearity, jitter, low_input and zero_return find the corner's code in the deck: runs at codes 0 and 31 give the period's line in the code, then the interpolated code and its nearer neighbour decide, keeping the period nearest 1 us. The mismatch bench stays at tt and code 14.
      - the benches' trim_code against the startup bench's
-     - @CODES@
+     - fullscale and startup agree within one code: 15 and 15 at tt, 4 and 3 at ss_hot (CI run of commit 7e2869a); low_input found 5 at ss_cold and 29 at ff_cold
    * - Each reversal kicks VMID by 270 mV for 0.3 ns through M1's gate into the 500 Ohm reference, and td read 6.2 to 10.3 ns against 7 ns.
      - medium
      - A phase lead, 0.51 pF cap_cmim across R5 (3.4 ns at tt, 2.6 to 4.3 ns over the corners), and 2.5 pF of VMID decoupling beside M1, which cuts the dip to 27 mV and keeps X clear of the first inverter's threshold after each reversal (9.4 and 8.0 mV at ss_hot).
      - fullscale bench (td_ns) at every corner's code
-     - @TD@
+     - td 3.91 ns at tt, 4.37 (ss_hot), 4.91 (ss_cold), 3.86 (ff_cold) and 4.28 ns (sf_cold), against 7.56, 8.91, 9.25, 6.82 and 7.85 ns before (signoff sim ... fullscale at each corner, extracted core); INL then reads 0.071 %FS at tt and 0.140 %FS at ss_hot (CI run)
    * - The frequency drifts 191 ppm/°C after a 25 °C calibration, mostly from rppd's temperature coefficient.
      - medium
      - To be stated in the datasheet, with when to calibrate again.
@@ -131,7 +131,7 @@ The first cut was read again as netlists and waveforms, run by ``.ci/run`` on a 
      - high
      - Every slow-path device keeps the fast path's overdrive (W/L cut with the current at the same area); the mismatch bench judges both modes, the slow one from the net OTA current after the switch.
      - mismatch bench, 30 samples at tt (mean_offset_mv, the worse mode)
-     - @MISMATCH@
+     - 30 samples at tt: the worse mode's mean within 1.8 to 14.6 mV at 3 sigma (limit ±20 mV); nominal 5.6 mV in the fast mode and 7.9 mV in the slow one (signoff sim ... mismatch --corner tt, extracted core)
    * - The phase lead of a capacitor across R5 was planned twice too large.
      - medium
      - Sized from Cs·R5/3: 0.51 pF for 3.4 ns at tt.
@@ -141,17 +141,17 @@ The first cut was read again as netlists and waveforms, run by ``.ci/run`` on a 
      - medium
      - The slow path delivers 10 nA (VD ripples 20 to 26 mV peak to peak at 1%).
      - low_input_ripple row
-     - @RIPPLE@
+     - VE's ripple at 1% reads 36.8 mV at ss_cold and 48.6 mV at ff_cold against 30 mV, because VE moves 1.8 times VD in the slow mode where the plan took 0.69 (listed as unmet, one attempt)
    * - A hold on a fixed VD window fails some corner, and without one a part parked at zero restarts late.
      - high
      - A replica of the first inverter at an eighth of its width, biased from the live VE at VDD/2, drives a clamp that stops VD where the threshold reaches the op-amp's swing. The hold acts once DONE is high, since the fast loop's ripple at 10% input reaches its limit. The lower limit is left out, because the first inverter's threshold flattens out there as M4 saturates, and a lower clamp conducted at the balance at ff_cold.
      - zero_return bench, which parks the input at zero until DONE rises and for 200 us after
-     - @HOLD@
+     - at tt the part restarts within 0.92 us after 200 us at zero; the loop bench in the fast mode reads 75.5 deg at tt with the hold gated by DONE, where it read 0 deg with the hold always on
    * - The startup fixes of the plan still missed the 8-minute budget, and a bisection for the code would cost some 70 CPU-minutes.
      - high
      - The step limit and reltol above, and a four-run code search.
      - the CI run's own times
-     - @SEARCH@
+     - four runs of 12.5 us a bench and corner; fullscale took 403 s (ss_hot) and 538 s (tt) in the CI run, search included
    * - With EN raised before the analog supply, the preset does nothing.
      - medium
      - The README states that EN rises after VDD, VMID and IBIAS have settled, with the figure of the run below.

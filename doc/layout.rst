@@ -60,7 +60,7 @@ Figures come from the layout as extracted by ``signoff`` (Magic, capacitance onl
      - Core
      - Op-amp
    * - Area (``CELL.area_um2``)
-     - 70609 um2 (115.4 by 611.9 um)
+     - 71404 um2 (116.7 by 611.9 um), with SW labelled as a port
      - 7695 um2 (75.9 by 101.4 um)
    * - Wiring on V-
      - 97.5 fF, of which 4.4 fF to TRI

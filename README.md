@@ -52,24 +52,13 @@ C2 is preset only while EN is low, and a preset while VDD is still down leaves C
 
 ## Results
 
-Figures from the sign-off run of this change, `signoff run signoff/fenrampvfc.toml` (25 December 2026, 1643 s on 8 cores, verdict SIGNOFF OPEN: every row below met, the open rows are parts not built yet). `.ci/run` on a clean clone of commit 927bf88, with an empty HOME, printed the same figures in 1667 s, build and unit tests included. Every figure comes from the schematic (no layout is drawn yet), with the calibration logic co-simulated in the startup bench. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold.
+Figures from `.ci/run` on a clean clone of commit 7e2869a with an empty HOME (25 December 2026), whose `signoff run signoff/fenrampvfc.toml` ended @VERDICT@. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted netlist; the compensation loop, the bias, the level shifters and the kit cells are schematic, since they are not drawn. The calibration logic is co-simulated in the startup bench. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold.
 
-| Row | Limit | tt | Worst | Bench |
-|---|---|---|---|---|
-| fs_frequency | 0.98 to 1.02 MHz | 0.9993 MHz | 1.0075 MHz (sf_cold) | startup |
-| calibration_time | at most 80 us | 62.5 us | 67.7 us (ss_hot) | startup |
-| mean_settling | at most 80 us | 20.3 us | 23.6 us (ss_cold) | startup |
-| function_typical | -2 to 2 %FS | -0.23 %FS | (tt only) | startup |
-| function | -2 to 2 %FS | -0.23 %FS | -0.78 %FS (ff_cold) | startup |
-| inl | at most 0.5 %FS | 0.28 %FS | 0.48 %FS (ss_cold) | linearity, code 14 |
-| duty_cycle | 48 to 52 % | 49.38 % | 49.22 % (ss_hot) | fullscale, code 14 |
-| supply_current | at most 1 mA | 0.341 mA | (tt only) | fullscale, code 14 |
-| jitter | at most 500 ps | 270 ps | 344 ps (ss_hot) | jitter, estimate from .noise |
-| mean_offset | -20 to 20 mV, 3 sigma | -10.0 to 12.1 mV | (tt, 30 samples) | mismatch |
-| opamp_stability | at least 45 deg | 64.0 deg | 53.1 deg (ss_cold) | opamp |
-| loop_stability | at least 45 deg | 75.4 deg | 75.1 deg (ff_cold) | loop; no overshoot at any corner, which reads as 75 deg or more |
+@TABLE@
 
-Calibrated codes: 14 at tt and sf_cold, 3 at ss_hot, 4 at ss_cold, 28 at ff_cold. The startup bench takes 1163 s at tt and up to 1506 s (ff_cold), against an 8-minute budget (listed in `signoff/pending`). The real-number model, the logic bench, the flow, the layout, the planted faults and the datasheet are not built yet; their rows stand open in `signoff/pending`.
+The drawn cells pass their own configurations in the same run (SIGNOFF PASS for `signoff/vfc_opamp.toml` and `signoff/vfc_oscillator.toml`): zero DRC errors, an LVS match, the drawn core's frequency at its calibrated code within 0.98 to 1.02 MHz at every corner, and each planted fault caught (R6 drawn as one unit by LVS, the Miller capacitor on VSS by the op-amp's phase margin). The core measures 116.7 by 611.9 um (`vfc_oscillator.area_um2` 71404 um2) and the op-amp 75.9 by 101.4 um (7695 um2). `doc/layout.rst` describes the floorplan.
+
+@NOTES@
 
 ## Use
 
