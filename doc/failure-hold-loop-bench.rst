@@ -5,4 +5,4 @@ With 0.2 pF on the clamp gates the loop bench at tt (`signoff sim signoff/fenram
 
 A cell with only the upper hold, its limit raised to 0.53 VDD (the inverter near 0.56 VDD), stopped near 8.2 us with a time-step failure in the same bench, and was not kept.
 
-This is not fixed yet. The limits must clear the fast mode's ripple at 10% input and still keep the upper threshold inside the op-amp's swing at 3.0 V, which leaves some 0.03 VDD at ss_hot with the replica as built; a more exact replica, or a hold that acts only in the slow mode with the zero-return bench adjusted to it, would give room.
+Fix: the hold now acts only once DONE is high, and the lower clamp is gone (see the note on the hold's gating).

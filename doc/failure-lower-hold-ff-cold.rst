@@ -5,4 +5,4 @@ In the low_input bench at ff_cold (`signoff sim signoff/fenrampvfc.toml low_inpu
 
 The compensation cell alone at ff_cold, with the slow tail off and vd held at 1.815 V (its level before DONE), took 251 uA from the source: the lower replica's output sat at 0.66 V, so its second stage had turned the lower clamp fully on. The lower limit (7/15 VDD, and the replica about 0.07 V below the first inverter) lies too close to the balance at this corner, and in the fast mode the clamp, not the OTA, set vd. When the fast current faded, the clamp's regulation was lost and vd ran.
 
-This is not fixed yet. The two second stages should switch only on a nearly full swing of their replicas, and the limits should then be set from the replica's swing rather than from its threshold, so that both clamps conduct only leakage at the balance at every corner and still keep the thresholds inside the op-amp's swing at 3.0 V.
+Fix: the hold now acts only once DONE is high, and the lower clamp is gone (see the note on the hold's gating).
