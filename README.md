@@ -64,10 +64,10 @@ Figures from `.ci/run` on a clean clone of commit 7e2869a with an empty HOME (25
 | inl | at most 0.5 %FS | 0.071 %FS | 0.140 %FS (ss_hot) | linearity, calibrated code |
 | duty_cycle | 48 to 52 % | 49.38 % | 49.16 % (ss_hot) | fullscale, calibrated code |
 | supply_current | at most 1 mA | 0.369 mA | (tt only) | fullscale, calibrated code |
-| jitter | at most 500 ps | 213 ps | 255 ps (ss_hot; ss_cold 206 ps, the rest not reached) | jitter, estimate from .noise |
+| jitter | at most 500 ps | 213 ps | 255 ps (ss_hot) | jitter, estimate from .noise |
 | mean_offset | -20 to 20 mV, 3 sigma | 1.8 to 14.6 mV | (tt, 30 samples) | mismatch, worse of the two modes |
 | opamp_stability | at least 45 deg | 64.0 deg | 49.9 deg (ss_cold) | opamp, drawn op-amp extracted (vfc_opamp's configuration) |
-| loop_stability | at least 45 deg | 75.5 deg | 74.4 deg (ss_cold; ff_cold 75.7, single runs, below) | loop, fast mode |
+| loop_stability | at least 45 deg | 74.9 deg | 74.4 deg (ss_cold, single run below; ss_hot 76.0 in the CI run, ff_cold 75.7 single run) | loop, fast mode |
 | low_input_inl (own row) | at most 0.5 %FS | | 0.100 %FS (ss_cold), 0.035 (ff_cold) | low_input (single runs, below) |
 | low_input_ripple (own row) | at most 30 mV | | 36.8 mV (ss_cold), 48.6 (ff_cold): missed, listed | low_input (single runs, below) |
 | zero_return_edge (own row) | at most 2 us | 0.92 us | (tt, single run, below) | zero_return |
@@ -75,7 +75,7 @@ Figures from `.ci/run` on a clean clone of commit 7e2869a with an empty HOME (25
 
 The drawn cells pass their own configurations in the same run (SIGNOFF PASS for `signoff/vfc_opamp.toml` and `signoff/vfc_oscillator.toml`): zero DRC errors, an LVS match, the drawn core's frequency at its calibrated code within 0.98 to 1.02 MHz at every corner, and each planted fault caught (R6 drawn as one unit by LVS, the Miller capacitor on VSS by the op-amp's phase margin). The core measures 116.7 by 611.9 um (`vfc_oscillator.area_um2` 71404 um2) and the op-amp 75.9 by 101.4 um (7695 um2). `doc/layout.rst` describes the floorplan.
 
-The CI run had not finished when this README was written (it had passed the drawn cells' configurations, finished startup, fullscale and linearity at every corner and jitter at three, and the 30 mismatch samples, whose figure it matched to the single run). Rows marked as single runs come from `signoff sim signoff/fenrampvfc.toml BENCH --corner CORNER` within an hour of that clone: low_input at ss_cold and ff_cold and loop at ss_cold and ff_cold on the same circuit, loop and zero_return at tt on the circuit before the VMID decoupling. The rows it had not reached when this was written are judged by the landing CI, and the project's own rows at the corners not run by hand may still fail there.
+The CI run had not finished when this README was written (it had passed the drawn cells' configurations, finished startup, fullscale, linearity and jitter at every corner, loop at tt and ss_hot, and the 30 mismatch samples, whose figure it matched to the single run). Rows marked as single runs come from `signoff sim signoff/fenrampvfc.toml BENCH --corner CORNER` within an hour of that clone: low_input and loop at ss_cold and ff_cold on the same circuit, and zero_return at tt on the circuit before the VMID decoupling. The rows it had not reached when this was written are judged by the landing CI, and the project's own rows at the corners not run by hand may still fail there.
 
 Calibrated codes: 15 at tt and sf_cold, 3 at ss_hot, 5 at ss_cold, 29 at ff_cold (startup bench, logic co-simulated); the benches' own search finds 15, 4, 5, 29 and 15, within one code of the logic's. After DONE the fullscale bench's triangle mean reads -12.7 to -20.9 mV over the corners without mismatch (listed as slow_mode_mean), and at sf_cold the startup bench's mean leaves 20 mV of its final value only after DONE (62.9 us).
 
