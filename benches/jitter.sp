@@ -46,6 +46,9 @@ Xload fout_load fout vddl 0 sg13g2_buf_1
 .ends jitter_search
 Xsearch fout jitter_search vdd={vdd*search_supply} vddl={vddl*search_supply} code={code}
 
+* KLU breaks .noise, so this deck alone keeps the Sparse solver
+.option sparse
+
 .control
 .include $ROOT/benches/code_search.inc
 alterparam search_supply = 0

@@ -368,7 +368,7 @@ TRIM_MAP = ["D43 34D",
 
 
 def oscillator(amplifier):
-    order = ["vneg", "vss", "tri", "vdd", "vpos", "vmid", "sw", "swb", "ve", "x", "q"]
+    order = ["vneg", "vss", "tri", "vdd", "ve", "vpos", "vmid", "sw", "swb", "x", "q"]
     block = Block("vfc_oscillator", order)
     hv_n, hv_p = "nmosHV", "pmosHV"
 
