@@ -34,7 +34,7 @@ The cell is a stack of rows, from the bottom:
    * - Trim array
      - 31 units and 5 dummies of cap_cmim 5.13u square, inside a ring of 28 dummies
 
-Each device terminal runs on a vertical stub into a channel below or above its row, where every net has a Metal2 track. A net that stays among the transistor rows has its Metal3 trunk over them, near its pins. Ports and nets that reach the capacitor or op-amp rows have their trunk at the left edge, where V- sits innermost and VSS lies between V- and TRI. Every transistor row has a substrate or well tie along each side, which keeps every N+ area within 20 um of a tie (LU.b). Dummy resistors and dummy capacitors have both terminals on VSS. Cs reaches its channels on Metal1 stubs, so that the trunks of X and SW can still cross the resistor row.
+Each device terminal runs on a vertical stub into a channel below or above its row, where every net has a Metal2 track. A net that stays among the transistor rows has its Metal3 trunk over them, near its pins. Ports and nets that reach the capacitor or op-amp rows have their trunk at the left edge, where V- sits innermost and VSS lies between V- and TRI. VE runs between VDD and VPOS, away from SW, whose edges otherwise kicked it by about 20 mV at each reversal. Every transistor row has a substrate or well tie along each side, which keeps every N+ area within 20 um of a tie (LU.b). Dummy resistors and dummy capacitors have both terminals on VSS. Cs reaches its channels on Metal1 stubs, so that the trunks of X and SW can still cross the resistor row.
 
 The trim units are placed so that bits 1 to 4 share the centre of the inner array:
 
