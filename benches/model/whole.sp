@@ -1,0 +1,31 @@
+model bench: whole circuit at a fixed code, full scale then half scale
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/cells/vfc_core.sp
+.include $ROOT/benches/drive.inc
+
+.param supply_start=0 mid_step=0 mid_step_time=1 fraction=1
+.include $ROOT/benches/fixture.inc
+
+Vin vin_source vmid_source pwl(0 0 1u {fraction*vdd/4})
+Rin vin_source vin 1k
+
+* done once the fast loop has settled from its preset
+Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code=$CODE finish=$DONE_TIME
+Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
+Xload fout_load fout vddl 0 sg13g2_buf_1
+
+.control
+save v(fout) v(vddl) v(xcore.tri) v(xcore.ve)
+alterparam fraction = 1
+reset
+tran 2n $STOP 0 5n
+wrdata whole_full.txt v(fout) v(vddl) v(xcore.tri) v(xcore.ve)
+
+alterparam fraction = 0.5
+reset
+tran 2n $STOP 0 5n
+wrdata whole_half.txt v(fout) v(vddl) v(xcore.tri) v(xcore.ve)
+rusage all
+.endc
+.end
