@@ -46,7 +46,7 @@ FREE_HOLD_S = (12e-6, 16e-6)
 INL_FRACTIONS = np.linspace(0.05, 1.0, 64)
 
 PARAMETERS = ["vdd", "r1_kohm", "c1_fixed_pf", "c1_unit_pf", "up_gain", "up_offset_mv", "down_gain",
-              "down_offset_mv", "hysteresis_ratio", "centre_v", "centre_ve_slope", "ve_ref_v", "td_up_ns",
+              "down_offset_mv", "hysteresis_ratio", "centre_v", "centre_ve_slope", "centre_min_v", "ve_ref_v", "td_up_ns",
               "td_down_ns", "ota_fast_na", "ota_slow_na", "c2_pf", "ve_mid_v", "ve_gain", "vd_hold_v"]
 
 
@@ -237,10 +237,10 @@ def compensation_parameters(folder):
     }
 
 
-def oscillator_parameters(folder, ve_low):
+def oscillator_parameters(folder, ve_low, ve_max):
     names = ["tri", "input", "vneg", "vdd", "sense"]
     runs = {}
-    for name in ("code0", "code31", "code14", "half", "ve"):
+    for name in ("code0", "code31", "code14", "half", "ve", "floor"):
         times, vectors = read_wrdata(os.path.join(folder, f"osc_{name}.txt"), names)
         span = HALF_WINDOW_S if name == "half" else OSCILLATOR_WINDOW_S
         window = (times[-1] - span, times[-1])
@@ -265,6 +265,8 @@ def oscillator_parameters(folder, ve_low):
     upper, lower, td_up, td_down = thresholds(full, half)
     centre = (full["peak"] + full["trough"]) / 2
     raised = (runs["ve"]["peak"] + runs["ve"]["trough"]) / 2
+    # the centre at ve_max, less the reversal delays' share that centre carries at full scale
+    floor = (runs["floor"]["peak"] + runs["floor"]["trough"]) / 2 + (upper + lower) / 2 - centre
 
     return {
         "vdd": vdd,
@@ -278,6 +280,7 @@ def oscillator_parameters(folder, ve_low):
         "hysteresis_ratio": (upper - lower) / vdd,
         "centre_v": (upper + lower) / 2,
         "centre_ve_slope": (raised - centre) / VE_STEP_V,
+        "centre_min_v": floor,
         "ve_ref_v": ve_low,
         "td_up_ns": 1e9 * td_up,
         "td_down_ns": 1e9 * td_down,
@@ -359,20 +362,34 @@ def transistor_frequencies(folder):
     return result
 
 
-def bench(folder):
-    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    values = spice_values(folder)
-
+def block_parameters(folder, values, corner):
+    """Compensation and oscillator runs, the parameter file, and the figures they give."""
     simulate(folder, "compensation", values)
     compensation, compensation_notes = compensation_parameters(folder)
     ve_low = compensation["ve_mid_v"] - VE_STEP_V
-    simulate(folder, "oscillator", {**values, "ROOT": ROOT, "VE_LOW": f"{ve_low:.6f}", "VE_HIGH": f"{ve_low + VE_STEP_V:.6f}"})
-    oscillator, oscillator_notes = oscillator_parameters(folder, ve_low)
+    ve_max = compensation["ve_mid_v"] - compensation["ve_gain"] * float(os.environ.get("SIGNOFF_VDD", "nan")) / 2
+    if not np.isfinite(ve_max):
+        raise BenchError("SIGNOFF_VDD is not set")
+    simulate(folder, "oscillator", {**values, "ROOT": ROOT, "VE_LOW": f"{ve_low:.6f}",
+                                    "VE_HIGH": f"{ve_low + VE_STEP_V:.6f}", "VE_MAX": f"{ve_max:.6f}"})
+    oscillator, oscillator_notes = oscillator_parameters(folder, ve_low, ve_max)
 
     parameters = {**oscillator, **compensation}
     path = os.path.join(folder, "model_params.txt")
     write_parameters(path, parameters, corner)
-    for name, value in {**compensation_notes, **oscillator_notes}.items():
+    return path, parameters, {**compensation_notes, **oscillator_notes}
+
+
+def calibrated_code(folder, binary, parameters):
+    plan = [(1.0, code, *row[2:]) for code, row in enumerate(sweep_plan([1.0] * 32, 0))]
+    return nearest_code(run_model(folder, binary, parameters, plan, "model_codes"))
+
+
+def bench(folder):
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    values = spice_values(folder)
+    path, parameters, notes = block_parameters(folder, values, corner)
+    for name, value in notes.items():
         report(name, value)
     for name in PARAMETERS:
         report(name, parameters[name])
@@ -388,9 +405,7 @@ def bench(folder):
     report("model_fs_khz", model_full / 1e3)
     report("model_mid_khz", model_half / 1e3)
 
-    codes = run_model(folder, binary, path, [(1.0, code, *row[2:]) for code, row in
-                                             enumerate(sweep_plan([1.0] * 32, 0))], "model_codes")
-    code = nearest_code(codes)
+    code = calibrated_code(folder, binary, path)
     sweep = run_model(folder, binary, path, sweep_plan(INL_FRACTIONS, code), "model_inl")
     report("model_code", code)
 

@@ -12,12 +12,12 @@ module vfc_model (
     real r1_kohm;
     real c1_fixed_pf, c1_unit_pf;
     real up_gain, up_offset_mv, down_gain, down_offset_mv;
-    real hysteresis_ratio, centre_v, centre_ve_slope, ve_ref_v;
+    real hysteresis_ratio, centre_v, centre_ve_slope, centre_min_v, ve_ref_v;
     real td_up_ns, td_down_ns;
     real ota_fast_na, ota_slow_na, c2_pf;
     real ve_mid_v, ve_gain, vd_hold_v;
 
-    localparam int COUNT = 20;
+    localparam int COUNT = 21;
     bit [COUNT-1:0] found;
 
     task automatic set_parameter(input string name, input real value);
@@ -42,6 +42,7 @@ module vfc_model (
         else if (name == "ve_mid_v") begin ve_mid_v = value; found[17] = 1'b1; end
         else if (name == "ve_gain") begin ve_gain = value; found[18] = 1'b1; end
         else if (name == "vd_hold_v") begin vd_hold_v = value; found[19] = 1'b1; end
+        else if (name == "centre_min_v") begin centre_min_v = value; found[20] = 1'b1; end
         else
             $fatal(1, "vfc_model: unknown parameter %0s", name);
     endtask
@@ -91,11 +92,14 @@ module vfc_model (
     endfunction
 
     // schmitt trigger: hysteresis VDD R5/R6 about a centre that follows VE
+    // the centre flattens out at centre_min_v, where M4 is fully on
     real vd, ve;
 
     function automatic real threshold(input bit upper);
         real centre;
         centre = centre_v + centre_ve_slope * (ve - ve_ref_v);
+        if (centre < centre_min_v)
+            centre = centre_min_v;
         return upper ? centre + hysteresis_ratio * vdd / 2.0 : centre - hysteresis_ratio * vdd / 2.0;
     endfunction
 
@@ -182,6 +186,14 @@ module vfc_model (
             slow = 1'b0;
     endtask
 
+    // zero input: the triangle stands still and the loop drives C2 until the input returns
+    task automatic halt();
+        start = $realtime;
+        wait (input_fraction > 0.0);
+        if (en)
+            integrate(triangle, triangle, $realtime - start);
+    endtask
+
     initial begin
         fout = 1'b0;
         read_parameters();
@@ -196,7 +208,7 @@ module vfc_model (
         forever begin
             rate = slope(rising);
             if (rate <= 0.0)
-                wait (input_fraction > 0.0);
+                halt();
             else
                 reverse();
         end

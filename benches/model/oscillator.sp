@@ -48,7 +48,7 @@ XRcopyb copy_mid 0 0 rppd w=1u l=97.04u
 .control
 save v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense)
 
-* full scale at codes 0, 31 and 14, then half scale at 14, then full scale with ve raised
+* full scale at codes 0, 31 and 14, then half scale at 14, then full scale with ve raised twice
 alterparam code = 0
 reset
 tran 1n 4u 0 2n
@@ -74,6 +74,12 @@ alterparam ve = $VE_HIGH
 reset
 tran 1n 4.5u 0 2n
 wrdata osc_ve.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense)
+
+* ve at the inverting stage's highest, vd at ground, where M4 no longer moves the threshold much
+alterparam ve = $VE_MAX
+reset
+tran 1n 4.5u 0 2n
+wrdata osc_floor.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense)
 rusage all
 .endc
 .end
