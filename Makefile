@@ -10,6 +10,7 @@ include flow/cosim.mk
 include layout/layout.mk
 include layout/rules.mk
 include benches/crossings.mk
+include model/model.mk
 
 tables:
 	$(PYTHON) -m fenrampvfc.tables fenrampvfc/tables

@@ -2,6 +2,7 @@
 the model against the transistors at a fixed code, and the model's INL over 64 points.
 
 python3 -m fenrampvfc.model
+python3 -m fenrampvfc.model record tools|transfer|low|calibration|temperature
 """
 
 import os
@@ -41,6 +42,9 @@ SLOW_SOURCE_S = (35e-6, 39.9e-6)
 SLOW_SINK_S = (75e-6, 79.9e-6)
 STAGE_POINTS_S = [((2.5e-6, 2.95e-6), -0.2), ((1.5e-6, 1.95e-6), 0.0), ((3.5e-6, 3.95e-6), 0.2)]
 FREE_FALL_S = (2e-6, 3.9e-6)
+STAGE_TEST_A = 1e-6
+STAGE_OFF_S = (5.5e-6, 5.95e-6)
+STAGE_ON_S = (6.5e-6, 6.95e-6)
 FREE_HOLD_S = (12e-6, 16e-6)
 
 INL_FRACTIONS = np.linspace(0.05, 1.0, 64)
@@ -217,6 +221,10 @@ def compensation_parameters(folder):
     held_ve = [window_mean(times, held["ve"], window) for window, _ in STAGE_POINTS_S]
     ve_gain, ve_at_zero = line_fit(held_vd, held_ve)
 
+    stage_ohm = (window_mean(times, held["ve"], STAGE_ON_S) - window_mean(times, held["ve"], STAGE_OFF_S)) / STAGE_TEST_A
+    if stage_ohm <= 0:
+        raise MeasurementError("ve does not rise with current into it")
+
     free_times, free = read_wrdata(os.path.join(folder, "comp_free.txt"), names)
     inside = (free_times >= FREE_FALL_S[0]) & (free_times <= FREE_FALL_S[1])
     fall, _ = line_fit(free_times[inside], free["vd"][inside])
@@ -234,11 +242,12 @@ def compensation_parameters(folder):
     }, {
         "ota_fast_asymmetry_pct": 100 * (fast_source - fast_sink) / ((fast_source + fast_sink) / 2),
         "ota_slow_net_na": 1e9 * (slow_source - slow_sink) / 2,
+        "ve_stage_kohm": stage_ohm / 1e3,
     }
 
 
-def oscillator_parameters(folder, ve_low, ve_max):
-    names = ["tri", "input", "vneg", "vdd", "sense"]
+def oscillator_parameters(folder):
+    names = ["tri", "input", "vneg", "vdd", "sense", "ve"]
     runs = {}
     for name in ("code0", "code31", "code14", "half", "ve", "floor"):
         times, vectors = read_wrdata(os.path.join(folder, f"osc_{name}.txt"), names)
@@ -248,6 +257,7 @@ def oscillator_parameters(folder, ve_low, ve_max):
         runs[name] = ramp(times, vectors["tri"], vdd, window)
         runs[name]["drive"] = falling_mean(times, vectors["tri"], vectors["input"] - vectors["vneg"], vdd, window)
         runs[name]["r1"] = 1 / abs(float(vectors["sense"][-1]))
+        runs[name]["ve"] = window_mean(times, vectors["ve"], window)
 
     # C1 from the falling ramp, where M1 is off and R1 alone feeds it
     r1 = runs["code14"]["r1"]
@@ -279,9 +289,9 @@ def oscillator_parameters(folder, ve_low, ve_max):
         "down_offset_mv": 1e3 * down_offset,
         "hysteresis_ratio": (upper - lower) / vdd,
         "centre_v": (upper + lower) / 2,
-        "centre_ve_slope": (raised - centre) / VE_STEP_V,
+        "centre_ve_slope": (raised - centre) / (runs["ve"]["ve"] - full["ve"]),
         "centre_min_v": floor,
-        "ve_ref_v": ve_low,
+        "ve_ref_v": full["ve"],
         "td_up_ns": 1e9 * td_up,
         "td_down_ns": 1e9 * td_down,
     }, {
@@ -371,8 +381,9 @@ def block_parameters(folder, values, corner):
     if not np.isfinite(ve_max):
         raise BenchError("SIGNOFF_VDD is not set")
     simulate(folder, "oscillator", {**values, "ROOT": ROOT, "VE_LOW": f"{ve_low:.6f}",
-                                    "VE_HIGH": f"{ve_low + VE_STEP_V:.6f}", "VE_MAX": f"{ve_max:.6f}"})
-    oscillator, oscillator_notes = oscillator_parameters(folder, ve_low, ve_max)
+                                    "VE_HIGH": f"{ve_low + VE_STEP_V:.6f}", "VE_MAX": f"{ve_max:.6f}",
+                                    "VE_OHM": f"{1e3 * compensation_notes['ve_stage_kohm']:.6g}"})
+    oscillator, oscillator_notes = oscillator_parameters(folder)
 
     parameters = {**oscillator, **compensation}
     path = os.path.join(folder, "model_params.txt")
@@ -414,12 +425,185 @@ def bench(folder):
     report("inl64_pct", measure.inl_pct(INL_FRACTIONS, sweep))
 
 
+# records outside CI, on the model
+
+RECORDS = os.path.join(ROOT, "build", "model")
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "sf_cold"]
+TEMPERATURES = [-40, 0, 25, 85, 125]
+CALIBRATION_TEMPERATURE = 25
+
+
+def corner_parameters(corner):
+    path = os.path.join(ROOT, "build", f"sim-model-{corner}", "spec", "model", corner, "model_params.txt")
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no parameters; run signoff sim signoff/fenrampvfc.toml model --corner {corner} "
+                         f"--out build/sim-model-{corner}")
+    return path
+
+
+def verilator_build(top, sources, folder):
+    """A Verilator binary of top, built once into folder."""
+    binary = os.path.join(folder, top)
+    result = subprocess.run(["verilator", "--binary", "--timing", "-Wno-ZERODLY", "--Mdir", folder,
+                             "--top-module", top, "-o", top] + sources, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(binary):
+        raise BenchError(f"verilator failed on {top}: {result.stderr.strip()[-500:]}")
+    return binary
+
+
+def run_binary(command):
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"{' '.join(command)} failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    return result.stdout
+
+
+def write_csv(path, header, rows):
+    with open(path, "w") as handle:
+        handle.write(",".join(header) + "\n")
+        for row in rows:
+            handle.write(",".join(f"{value:.9g}" if isinstance(value, float) else str(value) for value in row) + "\n")
+    print(f"wrote {os.path.relpath(path, ROOT)}")
+
+
+def record_tools(parameters):
+    """The same plan in Icarus and Verilator; their frequencies must agree."""
+    folder = os.path.join(RECORDS, "tools")
+    os.makedirs(folder, exist_ok=True)
+    plan = comparison_plan(CODE) + sweep_plan([0.01, 0.05, 0.25, 1.0], CODE)
+    icarus = run_model(folder, build_model(folder), parameters, plan, "icarus")
+    binary = verilator_build("vfc_model_tb", SOURCES, os.path.join(folder, "verilator"))
+    verilator = read_model_output(run_binary([binary, f"+model_params={parameters}",
+                                              f"+plan={os.path.join(folder, 'icarus_plan.txt')}"]), len(plan))
+    worst = max(abs(first - second) / first for first, second in zip(icarus, verilator))
+    for row, first, second in zip(plan, icarus, verilator):
+        print(f"fraction {row[0]:g} code {row[1]}: icarus {first:.6f} Hz, verilator {second:.6f} Hz")
+    report("tools_difference_ppm", 1e6 * worst)
+    if worst > 1e-6:
+        raise BenchError("Icarus and Verilator disagree")
+
+
+def record_transfer(parameters):
+    folder = os.path.join(RECORDS, "transfer")
+    os.makedirs(folder, exist_ok=True)
+    binary = build_model(folder)
+    code = calibrated_code(folder, binary, parameters)
+    frequencies = np.array(run_model(folder, binary, parameters, sweep_plan(INL_FRACTIONS, code), "transfer"))
+    slope, offset = np.polyfit(INL_FRACTIONS, frequencies, 1)
+    deviation = 100 * (frequencies - (slope * INL_FRACTIONS + offset)) / (slope + offset)
+    write_csv(os.path.join(RECORDS, "transfer_tt.csv"), ["fraction", "frequency_hz", "deviation_pct_fs"],
+              zip(INL_FRACTIONS.tolist(), frequencies.tolist(), deviation.tolist()))
+    report("code", code)
+    report("fs_khz", frequencies[-1] / 1e3)
+    report("inl64_pct", measure.inl_pct(INL_FRACTIONS, frequencies))
+
+
+def record_low(parameters):
+    folder = os.path.join(RECORDS, "low")
+    os.makedirs(folder, exist_ok=True)
+    binary = build_model(folder)
+    code = calibrated_code(folder, binary, parameters)
+    fractions = [1.0, 0.1, 0.01]
+    frequencies = run_model(folder, binary, parameters, sweep_plan(fractions, code), "low")
+    report("code", code)
+    for fraction, frequency in zip(fractions, frequencies):
+        name = f"{fraction * 100:g}".replace(".", "p")
+        report(f"freq_{name}_khz", frequency / 1e3)
+    report("reading_1_error_pct", 100 * (frequencies[2] / (0.01 * frequencies[0]) - 1))
+
+    zero = os.path.join(folder, "zero.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-o", zero, SOURCES[0],
+                             os.path.join(ROOT, "model", "vfc_zero_tb.sv")], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
+    fields = run_binary(["vvp", "-n", zero, f"+model_params={parameters}", f"+code={code}"]).split()
+    if len(fields) < 6 or fields[0] != "first_edge_us":
+        raise BenchError("garbled output from the zero-input testbench")
+    report("zero_first_edge_us", float(fields[1]))
+    report("zero_freq_error_pct", 100 * (float(fields[5]) / float(fields[3]) - 1))
+
+
+def record_calibration():
+    folder = os.path.join(RECORDS, "calibration")
+    os.makedirs(folder, exist_ok=True)
+    binary = verilator_build("vfc_calibration_tb", [SOURCES[0], os.path.join(ROOT, "model", "vfc_calibration_tb.sv"),
+                                                    os.path.join(ROOT, "rtl", "vfc_calibration.sv")], folder)
+    rows = []
+    for corner in CORNERS:
+        fields = run_binary([binary, f"+model_params={corner_parameters(corner)}"]).split()
+        if len(fields) < 8 or fields[0] != "done_us":
+            raise BenchError(f"garbled output from the calibration testbench at {corner}")
+        done, code, full, half = float(fields[1]), int(fields[3]), float(fields[5]), float(fields[7])
+        mid_error = 100 * (half - FULL_SCALE_HZ / 2) / FULL_SCALE_HZ
+        rows.append((corner, done, code, full / 1e6, mid_error))
+        print(f"{corner}: done {done:.2f} us, code {code}, full scale {full / 1e6:.4f} MHz, "
+              f"mid-scale error {mid_error:+.3f} %FS")
+    write_csv(os.path.join(RECORDS, "calibration.csv"), ["corner", "done_us", "code", "fs_mhz", "mid_error_pct_fs"],
+              rows)
+
+
+def record_temperature():
+    """Block simulations at the tt process over temperature; the code found at 25 C is held."""
+    source = os.path.join(ROOT, "build", "sim-model-tt", "spec", "model", "tt")
+    header = os.path.join(source, "header.spice")
+    netlist = os.path.join(source, "cells.spice")
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise BenchError(f"{path}: missing; run the model bench at tt first")
+    with open(header) as handle:
+        text = handle.read()
+    if not re.search(r"^\.temp 27$", text, re.MULTILINE):
+        raise BenchError(f"{header}: no .temp 27 line to replace")
+
+    parameters = {}
+    for temperature in TEMPERATURES:
+        folder = os.path.join(RECORDS, "temperature", f"t{temperature}")
+        os.makedirs(folder, exist_ok=True)
+        local = os.path.join(folder, "header.spice")
+        with open(local, "w") as handle:
+            handle.write(re.sub(r"^\.temp 27$", f".temp {temperature}", text, flags=re.MULTILINE))
+        os.environ["SIGNOFF_VDD"] = "3.3"
+        parameters[temperature], _, _ = block_parameters(
+            folder, {"SIGNOFF_HEADER": local, "SIGNOFF_NETLIST": netlist}, f"tt at {temperature} C")
+
+    folder = os.path.join(RECORDS, "temperature")
+    binary = build_model(folder)
+    code = calibrated_code(folder, binary, parameters[CALIBRATION_TEMPERATURE])
+    rows = []
+    for temperature in TEMPERATURES:
+        full, half = run_model(folder, binary, parameters[temperature], comparison_plan(code), f"t{temperature}")
+        rows.append((temperature, code, full / 1e6, 100 * (half - FULL_SCALE_HZ / 2) / FULL_SCALE_HZ))
+        print(f"{temperature} C: code {code}, full scale {full / 1e6:.4f} MHz, mid-scale error "
+              f"{rows[-1][3]:+.3f} %FS")
+    write_csv(os.path.join(RECORDS, "temperature.csv"), ["temp_c", "code", "fs_mhz", "mid_error_pct_fs"], rows)
+
+
+def record(name):
+    parameters = os.path.join(ROOT, "model", "params_tt.txt")
+    if name == "tools":
+        record_tools(parameters)
+    elif name == "transfer":
+        record_transfer(parameters)
+    elif name == "low":
+        record_low(parameters)
+    elif name == "calibration":
+        record_calibration()
+    elif name == "temperature":
+        record_temperature()
+    else:
+        raise BenchError(f"no record named {name}")
+
+
 def main(argv):
-    if len(argv) != 1:
+    if len(argv) == 3 and argv[1] == "record":
+        action = lambda: record(argv[2])
+    elif len(argv) == 1:
+        action = lambda: bench(run_folder())
+    else:
         print(__doc__.strip(), file=sys.stderr)
         return 2
     try:
-        bench(run_folder())
+        action()
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

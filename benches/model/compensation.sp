@@ -27,6 +27,9 @@ Rsw sw_source sw 50
 Xcomp tri vmid ve sw done preset ibias pbias vdd 0 vfc_compensation
 Cw3 ve 0 10f
 
+* 1 uA into ve from 6 to 7 us, for the inverting stage's output resistance
+Itest 0 ve pwl(0 0 6u 0 6.01u 1u 7u 1u 7.01u 0)
+
 * vd held by a source through rforce: 1 Ohm holds it, 1e15 Ohm leaves it free
 Vforce force 0 pwl(0 {vdd/2} 2u {vdd/2} 2.01u {vdd/2-0.2} 3u {vdd/2-0.2} 3.01u {vdd/2+0.2} 4u {vdd/2+0.2} 4.01u {vdd/2})
 Rforce xcomp.vd force {rforce}

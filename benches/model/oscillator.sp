@@ -26,16 +26,18 @@ Rsel low_source sel 1k
 Rselb high_source selb 1k
 .include $ROOT/benches/code_levels.inc
 
-* ve held through 10 kOhm, in place of the compensation's inverting stage
-Vve ve_source 0 pwl(0 0 0.5u {ve})
-Rve ve_source ve 10k
+* ve held through the inverting stage's own output resistance, from the compensation runs
+* M4 kicks ve at each reversal, and the kick lasts as long as on the real node; through 10 kOhm it died
+* in 20 ns, and the model read 0.85% below the whole circuit at tt and ss_cold
+* the source is not ramped: ve starts at its value, since the node settles over microseconds
+Vve ve_source 0 {ve}
+Rve ve_source ve $VE_OHM
 
 Xosc vin vfs sel selb vmid tri ve fout sw t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b ibias vdd 0 vfc_oscillator
 
-* loads: the down-shifter on fout, the compensation's flip-flop and wires on sw
+* loads: the down-shifter on fout, wires as in the core
 Xshift fout fout_l vddl 0 vfc_shift_down
 Vlogic vddl 0 pwl(0 0 0.5u {vddl})
-Csw sw 0 10f
 Cw3 ve 0 10f
 Cw4 fout 0 10f
 
@@ -46,40 +48,40 @@ XRcopya copy_top copy_mid 0 rppd w=1u l=97.04u
 XRcopyb copy_mid 0 0 rppd w=1u l=97.04u
 
 .control
-save v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense)
+save v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense) v(ve)
 
-* full scale at codes 0, 31 and 14, then half scale at 14, then full scale with ve raised twice
+* full scale at codes 0, 31 and 14, then half scale at 14, then full scale at two more ve
 alterparam code = 0
 reset
 tran 1n 4u 0 2n
-wrdata osc_code0.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense)
+wrdata osc_code0.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense) v(ve)
 
 alterparam code = 31
 reset
 tran 1n 5u 0 2n
-wrdata osc_code31.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense)
+wrdata osc_code31.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense) v(ve)
 
 alterparam code = 14
 reset
 tran 1n 4.5u 0 2n
-wrdata osc_code14.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense)
+wrdata osc_code14.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense) v(ve)
 
 alterparam fraction = 0.5
 reset
 tran 1n 7u 0 2n
-wrdata osc_half.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense)
+wrdata osc_half.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense) v(ve)
 
 alterparam fraction = 1
 alterparam ve = $VE_HIGH
 reset
 tran 1n 4.5u 0 2n
-wrdata osc_ve.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense)
+wrdata osc_ve.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense) v(ve)
 
 * ve at the inverting stage's highest, vd at ground, where M4 no longer moves the threshold much
 alterparam ve = $VE_MAX
 reset
 tran 1n 4.5u 0 2n
-wrdata osc_floor.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense)
+wrdata osc_floor.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense) v(ve)
 rusage all
 .endc
 .end
