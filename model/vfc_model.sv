@@ -121,8 +121,6 @@ module vfc_model (
     task automatic integrate(input real first, input real last, input real span);
         real mid, above, current;
         mid = vdd / 2.0;
-        if (span <= 0.0)
-            return;
         if (first >= mid && last >= mid)
             above = span;
         else if (first <= mid && last <= mid)
