@@ -554,6 +554,11 @@ def record_temperature():
         text = handle.read()
     if not re.search(r"^\.temp 27$", text, re.MULTILINE):
         raise BenchError(f"{header}: no .temp 27 line to replace")
+    # the kit's OSDI models load from the start-up file that signoff wrote for that run
+    startup = os.path.join(ROOT, "build", "sim-model-tt", "spice")
+    if not os.path.isfile(os.path.join(startup, ".spiceinit")):
+        raise BenchError(f"{startup}: no .spiceinit")
+    os.environ["SPICE_USERINIT_DIR"] = startup
 
     parameters = {}
     for temperature in TEMPERATURES:
