@@ -236,3 +236,96 @@ def test_model_missing_or_garbled_parameters_fail(tmp_path):
 def test_transistor_frequency_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         model.transistor_frequencies(str(tmp_path))
+
+
+# block parameters from synthetic runs
+
+VDD = 3.3
+
+
+def triangle(times, rise, fall, upper, lower, td_up, td_down):
+    """Triangle that reverses td past each threshold, from its trough at time 0."""
+    peak, trough = upper + rise * td_up, lower - fall * td_down
+    up, down = (peak - trough) / rise, (peak - trough) / fall
+    phase = times % (up + down)
+    return np.where(phase < up, trough + rise * phase, peak - fall * (phase - up))
+
+
+def write_oscillator_runs(folder, c1_fixed=1.75e-12, c1_unit=0.041e-12, r1=50e3, ve_slope=-1.2):
+    times = np.arange(0, 7e-6, 0.5e-9)
+    drive = 0.4
+    runs = {"code0": (0, 1.0, 1.23), "code31": (31, 1.0, 1.23), "code14": (14, 1.0, 1.23),
+            "half": (14, 0.5, 1.23), "ve": (14, 1.0, 1.33), "floor": (14, 1.0, 2.4)}
+    for name, (code, fraction, ve) in runs.items():
+        c1 = c1_fixed + c1_unit * code
+        fall = fraction * drive / (r1 * c1)
+        rise = 0.97 * fall
+        centre = 1.70 + ve_slope * (ve - 1.23) if name != "floor" else 1.35
+        tri = triangle(times, rise, fall, centre + 0.825, centre - 0.825, 3e-9, 0.5e-9)
+        falling = np.gradient(tri, times) < 0
+        ramp_in = np.where(falling, 2.4 + fraction * drive, 2.0)
+        vneg = np.full_like(times, 2.4)
+        flat = np.ones_like(times)
+        write_wrdata(folder / f"osc_{name}.txt", times,
+                     [tri, ramp_in, vneg, VDD * flat, -flat / r1, ve * flat])
+
+
+def test_oscillator_parameters_known(tmp_path):
+    write_oscillator_runs(tmp_path)
+    values, notes = model.oscillator_parameters(str(tmp_path))
+    assert values["r1_kohm"] == pytest.approx(50.0)
+    assert values["c1_fixed_pf"] == pytest.approx(1.75, rel=2e-3)
+    assert values["c1_unit_pf"] == pytest.approx(0.041, rel=2e-3)
+    assert values["td_up_ns"] == pytest.approx(3.0, abs=0.05)
+    assert values["td_down_ns"] == pytest.approx(0.5, abs=0.05)
+    assert values["hysteresis_ratio"] == pytest.approx(1.65 / VDD, rel=1e-3)
+    assert values["centre_v"] == pytest.approx(1.70, abs=1e-3)
+    assert values["centre_ve_slope"] == pytest.approx(-1.2, rel=1e-2)
+    assert values["centre_min_v"] == pytest.approx(1.35, abs=2e-3)
+    assert values["up_gain"] == pytest.approx(0.97 * 0.4 / (VDD / 8), rel=2e-3)
+    assert values["down_gain"] == pytest.approx(0.4 / (VDD / 8), rel=2e-3)
+    assert values["down_offset_mv"] == pytest.approx(0.0, abs=0.2)
+    assert notes["slope_mismatch_pct"] == pytest.approx(100 * -0.03 / 0.985, rel=1e-2)
+
+
+def test_oscillator_parameters_missing_run_fails(tmp_path):
+    write_oscillator_runs(tmp_path)
+    os.remove(tmp_path / "osc_half.txt")
+    with pytest.raises(MeasurementError):
+        model.oscillator_parameters(str(tmp_path))
+
+
+def write_compensation_runs(folder, fast=2.1e-6, slow=10e-9, c2=20e-12, gain=-0.69, hold=1.82, stage=200e3):
+    mid = VDD / 2
+    times = np.arange(0, 80e-6, 10e-9)
+    tri = np.where((times < 5e-6) | (times >= 40e-6), mid + 0.3, mid - 0.3)
+    force = np.select([times < 9e-6, times < 40e-6], [np.where(tri > mid, -fast, fast), slow], -slow)
+    vd = np.select([(times >= 2e-6) & (times < 3e-6), (times >= 3e-6) & (times < 4e-6)], [mid - 0.2, mid + 0.2], mid)
+    ve = 1.33 + gain * (vd - mid) + np.where((times >= 6e-6) & (times < 7e-6), stage * 1e-6, 0.0)
+    flat = np.ones_like(times)
+    write_wrdata(folder / "comp_held.txt", times, [tri, mid * flat, vd, ve, force, VDD * flat])
+
+    free_times = np.arange(0, 16e-6, 10e-9)
+    free_vd = np.minimum(np.where(free_times < 4e-6, mid - fast / c2 * free_times,
+                                  mid - fast / c2 * 4e-6 + fast / c2 * (free_times - 4e-6)), hold)
+    flat = np.ones_like(free_times)
+    write_wrdata(folder / "comp_free.txt", free_times,
+                 [mid * flat, mid * flat, free_vd, 1.33 + gain * (free_vd - mid), 0 * flat, VDD * flat])
+
+
+def test_compensation_parameters_known(tmp_path):
+    write_compensation_runs(tmp_path)
+    values, notes = model.compensation_parameters(str(tmp_path))
+    assert values["ota_fast_na"] == pytest.approx(2100)
+    assert values["ota_slow_na"] == pytest.approx(10)
+    assert values["c2_pf"] == pytest.approx(20, rel=1e-3)
+    assert values["ve_mid_v"] == pytest.approx(1.33)
+    assert values["ve_gain"] == pytest.approx(-0.69)
+    assert values["vd_hold_v"] == pytest.approx(1.82)
+    assert notes["ve_stage_kohm"] == pytest.approx(200)
+
+
+def test_compensation_wrong_sign_fails(tmp_path):
+    write_compensation_runs(tmp_path, fast=-2.1e-6)
+    with pytest.raises(MeasurementError):
+        model.compensation_parameters(str(tmp_path))
