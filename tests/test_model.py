@@ -1,5 +1,4 @@
 import os
-import shutil
 
 import numpy as np
 import pytest
@@ -10,7 +9,6 @@ from fenrampvfc.measure import MeasurementError
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 IDEAL = os.path.join(CASES, "model_params_ideal.txt")
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
 
 
 def write_wrdata(path, times, columns):
@@ -178,7 +176,6 @@ def test_nearest_code_unequal_both_orders():
 
 # the model itself, in Icarus
 
-@needs_icarus
 def test_model_ideal_part(tmp_path):
     binary = model.build_model(str(tmp_path))
     plan = [(1.0, 0, 1e-6, 10e-6, 12e-6, 20e-6), (0.5, 0, 1e-6, 10e-6, 12e-6, 20e-6)]
@@ -187,7 +184,6 @@ def test_model_ideal_part(tmp_path):
     assert half == pytest.approx(5e5, rel=1e-5)
 
 
-@needs_icarus
 def test_model_delay_adds_four_td(tmp_path):
     binary = model.build_model(str(tmp_path))
     parameters = scaled_parameters(tmp_path, "delay.txt")
@@ -199,7 +195,6 @@ def test_model_delay_adds_four_td(tmp_path):
     assert full == pytest.approx(1 / (1e-6 + 4 * 5e-9), rel=1e-5)
 
 
-@needs_icarus
 @pytest.mark.parametrize("scale, sign", [(0.98, 1), (1.02, -1)])
 def test_model_too_fast_and_too_slow(tmp_path, monkeypatch, scale, sign):
     # transistors at exactly 1 MHz and 500 kHz; a model whose C1 is 2% off reads about 2% the other way
@@ -220,7 +215,6 @@ def test_model_too_fast_and_too_slow(tmp_path, monkeypatch, scale, sign):
     assert model.error_pct(model_half, half) == pytest.approx(expected, abs=0.05)
 
 
-@needs_icarus
 def test_model_missing_or_garbled_parameters_fail(tmp_path):
     binary = model.build_model(str(tmp_path))
     plan = [(1.0, 0, 1e-6, 10e-6, 12e-6, 20e-6)]

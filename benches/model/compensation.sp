@@ -13,12 +13,13 @@ Rbias ibias 0 10meg
 Cbias ibias 0 1p
 Xbias ibias pbias vdd 0 vfc_bias
 
-* tri held step volts off vmid, its sign set by the pwl below
-* first run, vd held: fast mode 1 to 9 us, done and sw edges from 9 us, slow mode
+* tri held step volts off vmid: above it from 1 us to flip and after back, below it in between
+* first run, vd held: fast mode to 9 us, then done and sw edges, which switch to the slow mode
 * second run, vd free: fast mode, done at 4 us without sw edges, so that vd rises onto the hold
 Vtri tri_source vmid_source pwl(0 0 1u {step} {flip} {step} {flip+10n} {-step} {back} {-step} {back+10n} {step})
 Rtri tri_source tri 1k
-Vpreset preset 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+Vpreset preset_source 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+Rpreset preset_source preset 1k
 Vdone done_source 0 pwl(0 0 {done_at} 0 {done_at+1n} {vdd})
 Rdone done_source done 1k
 Vsw sw_source 0 pulse(0 {vdd} {sw_start} 0.5n 0.5n 0.4995u 1u)
