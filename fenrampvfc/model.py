@@ -40,7 +40,8 @@ FAST_SINK_S = (4.5e-6, 4.95e-6)
 FAST_SOURCE_S = (8.5e-6, 8.95e-6)
 SLOW_SOURCE_S = (35e-6, 39.9e-6)
 SLOW_SINK_S = (75e-6, 79.9e-6)
-STAGE_POINTS_S = [((2.5e-6, 2.95e-6), -0.2), ((1.5e-6, 1.95e-6), 0.0), ((3.5e-6, 3.95e-6), 0.2)]
+# vd held at vmid - 0.2 V, vmid and vmid + 0.2 V
+STAGE_POINTS_S = [(2.5e-6, 2.95e-6), (1.5e-6, 1.95e-6), (3.5e-6, 3.95e-6)]
 FREE_FALL_S = (2e-6, 3.9e-6)
 STAGE_TEST_A = 1e-6
 STAGE_OFF_S = (5.5e-6, 5.95e-6)
@@ -50,8 +51,8 @@ FREE_HOLD_S = (12e-6, 16e-6)
 INL_FRACTIONS = np.linspace(0.05, 1.0, 64)
 
 PARAMETERS = ["vdd", "r1_kohm", "c1_fixed_pf", "c1_unit_pf", "up_gain", "up_offset_mv", "down_gain",
-              "down_offset_mv", "hysteresis_ratio", "centre_v", "centre_ve_slope", "centre_min_v", "ve_ref_v", "td_up_ns",
-              "td_down_ns", "ota_fast_na", "ota_slow_na", "c2_pf", "ve_mid_v", "ve_gain", "vd_hold_v"]
+              "down_offset_mv", "hysteresis_ratio", "centre_v", "centre_ve_slope", "centre_min_v", "ve_ref_v",
+              "td_up_ns", "td_down_ns", "ota_fast_na", "ota_slow_na", "c2_pf", "ve_mid_v", "ve_gain", "vd_hold_v"]
 
 
 class BenchError(MeasurementError):
@@ -217,8 +218,8 @@ def compensation_parameters(folder):
     if slow_sink + slow_source <= 0:
         raise MeasurementError("the slow ota does not drive vd against the triangle's side")
 
-    held_vd = [window_mean(times, held["vd"], window) for window, _ in STAGE_POINTS_S]
-    held_ve = [window_mean(times, held["ve"], window) for window, _ in STAGE_POINTS_S]
+    held_vd = [window_mean(times, held["vd"], window) for window in STAGE_POINTS_S]
+    held_ve = [window_mean(times, held["ve"], window) for window in STAGE_POINTS_S]
     ve_gain, ve_at_zero = line_fit(held_vd, held_ve)
 
     stage_ohm = (window_mean(times, held["ve"], STAGE_ON_S) - window_mean(times, held["ve"], STAGE_OFF_S)) / STAGE_TEST_A
