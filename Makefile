@@ -7,6 +7,8 @@ DRAWN_CONFIGS := signoff/vfc_opamp.toml signoff/vfc_oscillator.toml
 all: cosim
 
 include flow/cosim.mk
+include flow/flow.mk
+include tb/tb.mk
 include layout/layout.mk
 include layout/rules.mk
 include benches/crossings.mk
