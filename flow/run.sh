@@ -1,5 +1,4 @@
 #!/bin/bash
-# Takes vfc_calibration through the stock OpenROAD flow and prints its figures.
 set -eo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -13,4 +12,5 @@ make -C "$FLOW_HOME" --no-print-directory \
   DESIGN_CONFIG="$root/flow/config.mk" LOGIC_ROOT="$root" WORK_HOME="$work" NUM_CORES="$threads" \
   finish > "$work/flow.log" 2>&1 || { tail -n 40 "$work/flow.log"; exit 1; }
 
+cd "$root"
 python3 -m fenrampvfc.flow "$work/logs/ihp-sg13g2/vfc_calibration/base"

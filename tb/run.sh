@@ -1,5 +1,4 @@
 #!/bin/bash
-# Builds and runs the calibration logic's Verilator testbench and Icarus reset test.
 set -uo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -37,7 +37,8 @@ module vfc_calibration_reset_tb;
 
   task automatic check(input string when);
     for (int i = 0; i < Bits; i++) begin
-      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
+      if (outputs[i] === 1'b0 || outputs[i] === 1'b1) driven[i] = 1'b1;
+      else begin
         unknown[i] = 1'b1;
         $display("output bit %0d is %b %s", i, outputs[i], when);
       end
