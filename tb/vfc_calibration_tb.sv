@@ -15,9 +15,9 @@ module vfc_calibration_tb;
   localparam real WindowStart = 5000.0;
   localparam real WindowStop = 75000.0;
 
-  // a held code is accepted when its count lies within this many cycles of the nearest one's
-  // distance from 256, the resolution of the logic's count plus the synchroniser's
-  localparam real CountTolerance = 1.5;
+  // the logic's count of each code is within one cycle of the exact one, so it may hold a code whose
+  // distance from 256 exceeds the nearest code's by up to two cycles
+  localparam real CountTolerance = 2.0;
 
   string test_case;
   string label;
@@ -94,7 +94,7 @@ module vfc_calibration_tb;
     join_none
   endtask
 
-  // one reference model at each code, counted over eight periods as the logic does
+  // one reference model at each code, timed over the search
   logic [Codes-1:0] reference_fout;
   real first_edge[Codes];
   real last_edge[Codes];
