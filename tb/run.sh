@@ -10,8 +10,8 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # verilator
-verilator --binary --timing -j 2 -Wno-ZERODLY --top-module vfc_calibration_tb --Mdir "$work/verilator" -o tb \
-  "$root/tb/vfc_calibration_tb.sv" "$root/rtl/vfc_calibration.sv" "$root/model/vfc_model.sv" \
+verilator --binary --timing -j 2 -Wno-ZERODLY --top-module vfc_logic_tb --Mdir "$work/verilator" -o tb \
+  "$root/tb/vfc_logic_tb.sv" "$root/rtl/vfc_calibration.sv" "$root/model/vfc_model.sv" \
   > "$work/verilator.log" 2>&1 || { tail -n 30 "$work/verilator.log"; echo "verilator build failed" >&2; exit 1; }
 
 runs=(

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-module vfc_calibration_tb;
+module vfc_logic_tb;
 
   localparam real ClockPeriod = 31.25;
   localparam real EnableTime = 1000.0;
