@@ -22,7 +22,7 @@ TIMING_VIOLATIONS = (
     "finish__timing__drv__max_cap",
     "finish__timing__drv__max_fanout",
 )
-ROUTE_VIOLATIONS = "detailedroute__route__drc_errors"
+ROUTE_VIOLATIONS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
 
 
 def _load(path):
@@ -60,7 +60,7 @@ def _count(metrics, key, source):
 def figures(finish_metrics, route_metrics, source="flow"):
     """Slacks, violations and areas from the finish and detailed-route metrics."""
     violations = sum(_count(finish_metrics, key, source) for key in TIMING_VIOLATIONS)
-    violations += _count(route_metrics, ROUTE_VIOLATIONS, source)
+    violations += sum(_count(route_metrics, key, source) for key in ROUTE_VIOLATIONS)
     setup = _number(finish_metrics, SETUP_SLACK, source)
     hold = _number(finish_metrics, HOLD_SLACK, source)
     # a negative slack is a violation even where the flow's own count missed it

@@ -23,7 +23,8 @@ def finish(**changes):
     return metrics
 
 
-ROUTE = {"detailedroute__route__drc_errors__iter:0": 253, "detailedroute__route__drc_errors": 0}
+ROUTE = {"detailedroute__route__drc_errors__iter:0": 253, "detailedroute__route__drc_errors": 0,
+         "detailedroute__antenna__violating__nets": 0}
 
 
 def write(folder, finish_metrics, route_metrics=ROUTE):
@@ -54,8 +55,8 @@ def test_negative_slack_counts_as_violation():
 
 def test_violations_add_up():
     metrics = finish(**{"finish__timing__drv__max_fanout": 1, "finish__timing__drv__setup_violation_count": 2})
-    route = {"detailedroute__route__drc_errors": 3}
-    assert flow.figures(metrics, route)["violations"] == 6
+    route = {"detailedroute__route__drc_errors": 3, "detailedroute__antenna__violating__nets": 4}
+    assert flow.figures(metrics, route)["violations"] == 10
 
 
 def test_route_errors_of_early_iterations_ignored():
@@ -83,10 +84,15 @@ def test_missing_figure_fails(key):
         flow.figures(metrics, ROUTE)
 
 
+def test_missing_antenna_count_fails():
+    with pytest.raises(FlowReportError):
+        flow.figures(finish(), {"detailedroute__route__drc_errors": 0})
+
+
 @pytest.mark.parametrize("value", ["N/A", None, float("nan"), -1, 0.5])
 def test_unreadable_count_fails(value):
     with pytest.raises(FlowReportError):
-        flow.figures(finish(), {"detailedroute__route__drc_errors": value})
+        flow.figures(finish(), {**ROUTE, "detailedroute__route__drc_errors": value})
 
 
 def test_main_fails_on_missing_folder(tmp_path, capsys):
