@@ -12,6 +12,7 @@ include tb/tb.mk
 include layout/layout.mk
 include layout/rules.mk
 include benches/crossings.mk
+include model/model.mk
 
 tables:
 	$(PYTHON) -m fenrampvfc.tables fenrampvfc/tables
