@@ -7,7 +7,7 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(LOGIC_ROOT)/flow/constraint.sdc
 export LOGIC_SDC = $(LOGIC_ROOT)/flow/constraint.sdc
 
-# repair at both corners; sign-off times each alone
+# timing repair sees both corners at once
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
