@@ -184,10 +184,22 @@ module vfc_model (
             slow = 1'b0;
     endtask
 
+    // the least input that drives a ramp; below it the ramp's offset holds the triangle still
+    function automatic real least_fraction(input bit rising);
+        real gain, offset, least;
+        gain = rising ? up_gain : down_gain;
+        offset = rising ? up_offset_mv : down_offset_mv;
+        least = -offset * 1e-3 * 8.0 / (gain * vdd);
+        return least > 0.0 ? least : 0.0;
+    endfunction
+
     // zero input: the triangle stands still and the loop drives C2 until the input returns
+    real least;
+
     task automatic halt();
         start = $realtime;
-        wait (input_fraction > 0.0);
+        least = least_fraction(rising);
+        wait (input_fraction > least);
         if (en)
             integrate(triangle, triangle, $realtime - start);
     endtask
