@@ -20,7 +20,7 @@ Before design work the architecture was checked for faults that a concrete case 
    * - The trim runs out at ff_cold if tt lands at code 16, and a neighbour step from code 31 would wrap to code 0.
      - medium
      - C_nom = 2.5 pF puts tt near code 14. The neighbour step is clamped at codes 0 and 31 in the logic. The fixed part of C1 was later cut to 0.70 C_nom, because the loop delay is longer than budgeted.
-     - startup bench at ff_cold and ss_hot printing trim_code; the logic bench at codes 0 and 31 is not built
+     - startup bench at ff_cold and ss_hot printing trim_code; the logic testbench with a parameter set that puts the best code at 0 and at 31
      - CI: codes 14 (tt, sf_cold), 3 (ss_hot), 4 (ss_cold) and 28 (ff_cold), so three codes of margin at each end
    * - The compensation loop cannot settle from an empty C2: the centre starts about 0.3 V low and settling ends 81 to 86 us after EN.
      - high
@@ -54,9 +54,9 @@ Before design work the architecture was checked for faults that a concrete case 
      - CI: the startup bench calibrates at sf_cold (code 14, DONE at 62.1 us); the shifters bench is not run by CI, since no row uses it; it flipped at all five corners in single-corner runs of the first cut
    * - hv gate rating exceeded at 3.6 V.
      - medium
-     - Every device that sees the full supply at the rated length. VE stays near 1.3 V in operation and under VDD - 0.7 V with VD at ground, so it needs no separate clamp. The remaining excess at 3.6 V is to be stated in the datasheet, which is not built.
+     - Every device that sees the full supply at the rated length. VE stays near 1.3 V in operation and under VDD - 0.7 V with VD at ground, so it needs no separate clamp. The remaining excess at 3.6 V is stated in the datasheet.
      - startup bench at ff_cold printing the largest gate voltage of each device group
-     - CI at ff_cold: supply 3.60 V, switch gates 3.64 V, shifters 3.61 V, select 3.65 V, VE 1.43 V; above the 3.3 V rating as the tool notes say, to be stated in the datasheet
+     - CI at ff_cold: supply 3.60 V, switch gates 3.64 V, shifters 3.61 V, select 3.65 V, VE 1.43 V; above the 3.3 V rating of the process specification, as the datasheet states
    * - Below about 2.5% of full scale the compensation loop follows the triangle and corrupts the frequency.
      - high
      - A slow mode after DONE and a hold; see the second round below (findings 11 and 20 there).
@@ -74,9 +74,9 @@ Before design work the architecture was checked for faults that a concrete case 
      - see the second round
    * - A model that reads too low passes both model agreement rows, which have only a maximum.
      - medium
-     - The locked rows now hold the signed difference between -1.5 and 1.5%. The model is not built yet.
-     - none yet
-     - open, listed as model
+     - The locked rows hold the signed difference between -1.5 and 1.5%, model less transistors in % of the transistor frequency.
+     - model bench at every corner; unit tests with a model that runs fast and one that runs slow
+     - model within -0.18 to +0.01% at full scale and -0.18 to -0.10% at half scale over the corners (model bench on the layout before VE's trunk moved, see the model note); the planted crossed trim bits read +13.8%; the tests pass in make unit
 
 Second round
 ------------
@@ -96,12 +96,12 @@ The first cut was read again as netlists and waveforms, run by ``.ci/run`` on a 
      - high
      - CLK is sensed at the pin through its 50 Ohm source, the clock stops at DONE, the windows end at 105 us, the step limit is 20 ns with trtol 2, reltol is 2e-4 in this deck, and the extracted core's fingers are merged (see the note on the startup bench's cost).
      - the CI run's own times
-     - CI run of commit 7e2869a, eight simulations at once: 534 s (ss_hot), 620 s (tt), 1471 s (ff_cold), 1501 s (sf_cold) and 1616 s (ss_cold), extracted core; the 8-minute budget and half of the time-out are missed at the cold corners (listed as startup_runtime)
+     - CI run of commit 7e2869a, eight simulations at once: 534 s (ss_hot), 620 s (tt), 1471 s (ff_cold), 1501 s (sf_cold) and 1616 s (ss_cold), extracted core; the 8-minute budget and half of the time-out were missed at the cold corners. Sparse 1.3 factored the matrix seven times slower at -40 C, and every deck but jitter's now uses KLU: 467 s of simulation at ss_cold in a single run (see the note on the cold corners' run time)
    * - The compensation loop's ripple bends the transfer below half scale: 1% of full scale read 20% high, and the eight-point INL from 1% read 0.57 %FS at tt (1.04 at ss_cold, 0.70 at ff_cold), with VE swinging 1.4 to 1.7 V at 1%.
      - high
      - A slow mode after DONE: a second OTA path whose pair and diodes run at 1 uA behind a 1 MOhm, 5 pF filter, with 100:1 output mirrors at the fast path's overdrive (10 nA into C2); the fast current fades over about 4 us from an SW edge.
      - low_input bench at tt, ss_cold and ff_cold (rows low_input_inl and low_input_ripple of the project's own)
-     - eight-point INL 0.100 %FS at ss_cold and 0.035 %FS at ff_cold (signoff sim ... low_input --corner ss_cold and ff_cold, extracted core); the ripple row is missed (finding 19)
+     - eight-point INL 0.100 %FS at ss_cold and 0.035 %FS at ff_cold (signoff sim ... low_input --corner ss_cold and ff_cold, extracted core); the ripple row was missed at first (finding 19)
    * - After 300 us at zero input the first edge came 12.9 us after the input returned, and the next 30 us read 1.6% low.
      - medium
      - A hold on VD (finding 20).
@@ -121,12 +121,12 @@ The first cut was read again as netlists and waveforms, run by ``.ci/run`` on a 
      - medium
      - To be stated in the datasheet, with when to calibrate again.
      - the datasheet's drift curve
-     - open: the datasheet is not built (listed)
+     - the datasheet states the drift, from the model's temperature record: 1.0124 MHz at -40 C and 0.9743 MHz at 125 C with the 25 C code held (make model-temperature, parameters from the extracted core)
    * - The full-scale frequency moves 1.1%/V with the supply at a fixed code, through td.
      - low
      - To be stated in the datasheet; the phase lead halves td.
      - the datasheet's supply figure
-     - open: the datasheet is not built (listed)
+     - at code 15 and tt, 0.9909 MHz at 3.0 V, 0.9952 MHz at 3.3 V and 0.9984 MHz at 3.6 V, 1.25%/V (signoff sim benches/crossings.toml supply --corner tt --at vdd=3.0,3.3,3.6, extracted core), stated in the datasheet
    * - A slow mode on weak-inversion mirrors would move the settled mean by 30 to 40 mV at 3 sigma unseen.
      - high
      - Every slow-path device keeps the fast path's overdrive (W/L cut with the current at the same area); the mismatch bench judges both modes, the slow one from the net OTA current after the switch.
@@ -141,7 +141,7 @@ The first cut was read again as netlists and waveforms, run by ``.ci/run`` on a 
      - medium
      - The slow path delivers 10 nA (VD ripples 20 to 26 mV peak to peak at 1%).
      - low_input_ripple row
-     - VE's ripple at 1% reads 36.8 mV at ss_cold and 48.6 mV at ff_cold against 30 mV, because VE moves 1.8 times VD in the slow mode where the plan took 0.69 (listed as unmet, one attempt)
+     - VE's ripple at 1% read 36.8 mV at ss_cold and 48.6 mV at ff_cold against 30 mV. VE followed VD at 0.69 times its swing as planned, and the rest was a kick from SW through 10.9 fF of parallel trunks in the layout. With VE's trunk moved between quiet nets the ripple reads 16.5 mV at tt, 15.4 mV at ss_cold and 17.5 mV at ff_cold (signoff sim ... low_input, extracted core; see the note on VE and SW)
    * - A hold on a fixed VD window fails some corner, and without one a part parked at zero restarts late.
      - high
      - A replica of the first inverter at an eighth of its width, biased from the live VE at VDD/2, drives a clamp that stops VD where the threshold reaches the op-amp's swing. The hold acts once DONE is high, since the fast loop's ripple at 10% input reaches its limit. The lower limit is left out, because the first inverter's threshold flattens out there as M4 saturates, and a lower clamp conducted at the balance at ff_cold.

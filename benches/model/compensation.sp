@@ -35,6 +35,10 @@ Itest 0 ve pwl(0 0 6u 0 6.01u 1u 7u 1u 7.01u 0)
 Vforce force 0 pwl(0 {vdd/2} 2u {vdd/2} 2.01u {vdd/2-0.2} 3u {vdd/2-0.2} 3.01u {vdd/2+0.2} 4u {vdd/2+0.2} 4.01u {vdd/2})
 Rforce xcomp.vd force {rforce}
 
+* with KLU this deck stopped at ss_cold with a time step too small where DONE and the SW pulses
+* start together, against nearly floating nodes in the slow mirrors' stacks; Sparse runs it
+.option sparse
+
 .control
 save v(tri) v(vmid) v(xcomp.vd) v(ve) i(vforce) v(vdd)
 tran 5n 80u 0 20n
