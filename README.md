@@ -89,13 +89,18 @@ The startup bench took 534 s (ss_hot) and 620 s (tt), but 1471 to 1616 s at the 
     make rules       # the project's own check of LU.b and the wide-metal spacing rules on both GDS
     make extracted   # Magic's netlist of the drawn core with its fingers merged, which the benches simulate
     make plot        # remakes doc/vfc_oscillator.png from the GDS
+    make logic       # the calibration logic's Verilator testbench around the model and its Icarus reset test
+    make flow        # vfc_calibration through the OpenROAD flow at the slow and fast corners
+    make model-params    # model/params_tt.txt from the model bench at tt
+    make model-records   # the model's records, too long for CI (doc/model.rst)
+    make plots       # the datasheet's curves, from the startup bench at tt and the model's records
     make -j2 -k crossings   # every block's bench at the crossing corners, outside CI (doc/crossings.rst)
 
 `make tables` remakes the sizing tables in `fenrampvfc/tables/` from ngspice sweeps, and `make cosim` builds the Verilator library of the calibration logic that the benches load through d_cosim.
 
 The project needs the `signoff` command, which judges every bench at every corner against the specification's limits, and runs DRC, LVS and extraction of the drawn cells with KLayout, Magic and netgen. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list `signoff/pending`, which `make test` prints first.
 
-Other tools used where they lie on the machine: ngspice 45 with the kit's OSDI models, Verilator, and Python 3 with NumPy, pytest, gdstk and the klayout module (`requirements.txt`).
+Other tools used where they lie on the machine: ngspice 45 with the kit's OSDI models and KLU, Verilator 5, Icarus Verilog 13, Yosys and the OpenROAD flow in `$FLOW_HOME`, and Python 3 with NumPy, pytest, gdstk, matplotlib and the klayout module (`requirements.txt`).
 
 ## Layout of the project
 
@@ -103,10 +108,12 @@ Other tools used where they lie on the machine: ngspice 45 with the kit's OSDI m
 |---|---|
 | `cells/` | SPICE subcircuits, one block a file |
 | `rtl/` | calibration logic and its d_cosim wrapper |
-| `benches/` | ngspice decks and their fixtures |
-| `fenrampvfc/` | measurement code, post-processing of the benches, sizing tables |
+| `model/` | real-number model of the oscillator and its loop, its testbenches, the tt parameter set and the records' make targets |
+| `tb/` | the calibration logic's testbench around the model, and its reset test |
+| `benches/` | ngspice decks and their fixtures, the model bench's block decks in `benches/model/` |
+| `fenrampvfc/` | measurement code, post-processing of the benches, the model bench, the flow's report reader, sizing tables, datasheet table and curves |
 | `layout/` | gdstk script of the drawn core, the rule script, the finger merge of the extracted netlist, the plot |
-| `flow/` | build of the co-simulation library |
+| `flow/` | OpenROAD flow script, configuration and constraints of the calibration logic, and the build of the co-simulation library |
 | `signoff/` | configurations (the whole IP, the drawn core, the drawn op-amp), the copied limits, `pending` |
-| `doc/` | design review, layout, crossings, design failure notes |
-| `tests/` | unit tests, `cases/` (rule-check cases, written by a generator), `faults/` (planted faults) |
+| `doc/` | datasheet, design review, model, layout, crossings, design failure notes |
+| `tests/` | unit tests, `cases/` (rule-check cases written by a generator, model and logic parameter sets), `faults/` (planted faults) |
