@@ -22,4 +22,9 @@ Xshift_out fout_h fout vddl vss vfc_shift_down
 Cw3 ve vss 10f
 Cw4 fout_h vss 10f
 Cw5 preset vss 10f
+
+* supply decoupling
+* 10 pF keeps VDD from stepping with each reversal's current behind the supply's 1 Ohm; without it
+* ngspice stopped with a time step too small on VDD at some corners
+XCdecap vdd vss cap_cmim w=81.6u l=81.6u
 .ends vfc_core

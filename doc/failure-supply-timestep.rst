@@ -1,0 +1,8 @@
+Time step too small on VDD
+==========================
+
+The CI run of commit a326959 stopped two benches with a time step too small, each naming VDD: low_input at ff_cold at 0.24 us into its main run (KLU, code 29, during the supply ramp), and jitter at ss_cold at 3.4 us into a code search run (Sparse). The CI run of commit 63038ed had stopped the loop bench at tt the same way at 8.4 us, and the crossing ss_bcs_cold at 7.3 us. Each stop followed a small change elsewhere (the solver, the mode flip-flop's reset), and single runs of the same decks before those changes had passed, so the stops came and went with the numerics rather than with the circuit's function.
+
+VDD reaches the IP through the bench's 1 Ohm with no capacitance of its own beyond the devices', so every step of the switching current is a step of VDD. A copy of the failing low_input deck, run to 3 us, stopped at the same point as in CI. With 10 pF from VDD to VSS it ran through, as it did with Sparse, while trtol 7 in place of 2 did not help.
+
+Fix: a 10 pF cap_cmim decouples VDD inside vfc_core, as an IP on a shared supply would have anyway.
