@@ -6,3 +6,5 @@ The CI run of commit a326959 stopped two benches with a time step too small, eac
 VDD reaches the IP through the bench's 1 Ohm with no capacitance of its own beyond the devices', so every step of the switching current is a step of VDD. A copy of the failing low_input deck, run to 3 us, stopped at the same point as in CI. With 10 pF from VDD to VSS it ran through, as it did with Sparse, while trtol 7 in place of 2 did not help.
 
 Fix: a 10 pF cap_cmim decouples VDD inside vfc_core, as an IP on a shared supply would have anyway.
+
+The CI run of commit ed3ac59, with the decoupling, then stopped one of the 30 mismatch samples (tt, sample 29) the same way at 0.26 us, during the supply ramp. A 1.5 us copy of that sample failed with KLU and with Sparse alike, and without the decoupling it passed. It passed with ``rshunt=1e12`` (1 TOhm from every node to ground), with trap integration, and with a 1 ns step limit. The configuration now sets ``rshunt=1e12``, which puts at most 3.6 pA into any node (1.6 pA into VD, a tenth of a millivolt of the slow mode's mean). With it, 1.5 us copies of all 66 runs of that CI run (every bench, corner and sample, the code searches at full length) ran through, where without it sample 29 alone stopped. The whole CI was not run again on that change.
