@@ -96,7 +96,7 @@ The first cut was read again as netlists and waveforms, run by ``.ci/run`` on a 
      - high
      - CLK is sensed at the pin through its 50 Ohm source, the clock stops at DONE, the windows end at 105 us, the step limit is 20 ns with trtol 2, reltol is 2e-4 in this deck, and the extracted core's fingers are merged (see the note on the startup bench's cost).
      - the CI run's own times
-     - CI run of commit 7e2869a, eight simulations at once: 534 s (ss_hot), 620 s (tt), 1471 s (ff_cold), 1501 s (sf_cold) and 1616 s (ss_cold), extracted core; the 8-minute budget and half of the time-out were missed at the cold corners. Sparse 1.3 factored the matrix seven times slower at -40 C, and every deck but jitter's now uses KLU: 467 s of simulation at ss_cold in a single run (see the note on the cold corners' run time)
+     - CI run of commit 7e2869a, eight simulations at once: 534 s (ss_hot), 620 s (tt), 1471 s (ff_cold), 1501 s (sf_cold) and 1616 s (ss_cold), extracted core; the 8-minute budget and half of the time-out were missed at the cold corners. Sparse 1.3 factored the matrix seven times slower at -40 C, and every deck but jitter's now uses KLU: 374 to 420 s a corner in the CI run of commit a326959 and 490 to 512 s in that of commit ed3ac59, eight simulations at once, within half of the 30-minute time-out and near the 8-minute budget (see the note on the cold corners' run time)
    * - The compensation loop's ripple bends the transfer below half scale: 1% of full scale read 20% high, and the eight-point INL from 1% read 0.57 %FS at tt (1.04 at ss_cold, 0.70 at ff_cold), with VE swinging 1.4 to 1.7 V at 1%.
      - high
      - A slow mode after DONE: a second OTA path whose pair and diodes run at 1 uA behind a 1 MOhm, 5 pF filter, with 100:1 output mirrors at the fast path's overdrive (10 nA into C2); the fast current fades over about 4 us from an SW edge.

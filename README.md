@@ -52,34 +52,40 @@ C2 is preset only while EN is low, and a preset while VDD is still down leaves C
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 7e2869a with an empty HOME (25 December 2026), started at 08:38. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted netlist; the compensation loop, the bias, the level shifters and the kit cells are schematic, since they are not drawn. The calibration logic is co-simulated in the startup bench. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold.
+Figures from `.ci/run` on a clean clone of commit ed3ac59 with an empty HOME (25 December 2026, 14:48 to 15:42), except mean_offset. That run met every row but mean_offset, whose sample 29 stopped with a time step too small during the supply ramp (see the note on VDD's time step). Commit c1f4f98 adds 1 TOhm from every node to ground against that, and the mean_offset figure below comes from `signoff sim signoff/fenrampvfc.toml mismatch --corner tt` on it. The whole CI was not run again on c1f4f98. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted netlist. The compensation loop, the bias, the level shifters and the kit cells are schematic, since they are not drawn. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
-| fs_frequency | 0.98 to 1.02 MHz | 1.0007 MHz | 1.0124 MHz (ss_cold) | startup |
-| calibration_time | at most 80 us | 61.5 us | 67.1 us (ss_hot) | startup |
-| mean_settling | at most 80 us | 17.3 us | 62.9 us (sf_cold) | startup |
-| function_typical | -2 to 2 %FS | 0.16 %FS | (tt only) | startup |
-| function | -2 to 2 %FS | 0.16 %FS | 0.89 %FS (ss_hot) | startup |
-| inl | at most 0.5 %FS | 0.071 %FS | 0.140 %FS (ss_hot) | linearity, calibrated code |
-| duty_cycle | 48 to 52 % | 49.38 % | 49.16 % (ss_hot) | fullscale, calibrated code |
+| fs_frequency | 0.98 to 1.02 MHz | 1.0122 MHz | 1.0158 MHz (ff_cold) | startup, logic co-simulated |
+| calibration_time | at most 80 us | 61.8 us | 67.3 us (ss_hot) | startup |
+| mean_settling | at most 80 us | 17.4 us | 63.2 us (sf_cold) | startup |
+| function_typical | -2 to 2 %FS | 0.89 %FS | (tt only) | startup |
+| function | -2 to 2 %FS | 0.89 %FS | 0.99 %FS (ff_cold) | startup |
+| inl | at most 0.5 %FS | 0.132 %FS | 0.162 %FS (ss_hot) | linearity, calibrated code |
+| duty_cycle | 48 to 52 % | 49.38 % | 49.15 % (ss_hot) | fullscale, calibrated code |
 | supply_current | at most 1 mA | 0.369 mA | (tt only) | fullscale, calibrated code |
-| jitter | at most 500 ps | 213 ps | 255 ps (ss_hot) | jitter, estimate from .noise |
-| mean_offset | -20 to 20 mV, 3 sigma | 1.8 to 14.6 mV | (tt, 30 samples) | mismatch, worse of the two modes |
-| opamp_stability | at least 45 deg | 64.0 deg | 49.9 deg (ss_cold) | opamp, drawn op-amp extracted (vfc_opamp's configuration) |
-| loop_stability | at least 45 deg | 74.9 deg | 74.4 deg (ss_cold, single run below; ss_hot 76.0 in the CI run, ff_cold 75.7 single run) | loop, fast mode |
-| low_input_inl (own row) | at most 0.5 %FS | | 0.100 %FS (ss_cold), 0.035 (ff_cold) | low_input (single runs, below) |
-| low_input_ripple (own row) | at most 30 mV | | 36.8 mV (ss_cold), 48.6 (ff_cold): missed, listed | low_input (single runs, below) |
-| zero_return_edge (own row) | at most 2 us | 0.92 us | (tt, single run, below) | zero_return |
-| zero_return_frequency (own row) | -0.5 to 0.5 % | 0.03 % | (tt, single run, below) | zero_return |
+| jitter | at most 500 ps | 213 ps | 259 ps (ss_hot) | jitter, estimate from .noise |
+| mean_offset | -20 to 20 mV, 3 sigma | MEAN_OFFSET | (tt, 30 samples) | mismatch, worse of the two modes |
+| opamp_stability | at least 45 deg | 64.0 deg | 49.9 deg (ss_cold) | opamp, drawn op-amp extracted |
+| loop_stability | at least 45 deg | 75.9 deg | 74.4 deg (ss_cold) | loop, fast mode |
+| model_fullscale | -1.5 to 1.5 % | -0.17 % | -0.64 % (ss_hot) | model against the extracted core |
+| model_midscale | -1.5 to 1.5 % | -0.13 % | -0.40 % (ss_hot) | model against the extracted core |
+| model_inl_64 (stretch) | at most 0.2 %FS | 0.213 %FS | 0.375 %FS (ss_hot): missed, gates nothing | model, 64 points |
+| logic_bench | 0 failures | 0 | (no corners) | Verilator testbench around the model |
+| logic_reset | 0 unknown outputs | 0 | (no corners) | Icarus reset test |
+| flow_setup_slack | at least 0 ns | 4.64 ns | (slow and fast in one run) | OpenROAD flow, routed |
+| flow_hold_slack | at least 0 ns | 0.124 ns | (slow and fast in one run) | OpenROAD flow, routed |
+| flow_violations | 0 | 0 | | OpenROAD flow, routed |
+| low_input_ripple (own row) | at most 30 mV | 16.5 mV | 17.5 mV (ff_cold) | low_input |
+| low_input_inl (own row) | at most 0.5 %FS | 0.191 %FS | 0.191 %FS (tt) | low_input |
+| zero_return_edge (own row) | at most 2 us | 1.04 us | 1.04 us (tt) | zero_return |
+| zero_return_frequency (own row) | -0.5 to 0.5 % | 0.04 % | 0.07 % (ss_cold) | zero_return |
 
-The drawn cells pass their own configurations in the same run (SIGNOFF PASS for `signoff/vfc_opamp.toml` and `signoff/vfc_oscillator.toml`): zero DRC errors, an LVS match, the drawn core's frequency at its calibrated code within 0.98 to 1.02 MHz at every corner, and each planted fault caught (R6 drawn as one unit by LVS, the Miller capacitor on VSS by the op-amp's phase margin). The core measures 116.7 by 611.9 um (`vfc_oscillator.area_um2` 71404 um2) and the op-amp 75.9 by 101.4 um (7695 um2). `doc/layout.rst` describes the floorplan.
+The drawn cells pass their own configurations in the same run (SIGNOFF PASS for `signoff/vfc_opamp.toml` and `signoff/vfc_oscillator.toml`): zero DRC errors, an LVS match, the drawn core's frequency at its calibrated code within 0.98 to 1.02 MHz at every corner, and each planted fault caught. The four planted faults of the IP are all caught in that run: R6 drawn as one unit (LVS), the Miller capacitor on VSS (opamp_stability), trim bits 3 and 4 crossed in the core (model_fullscale) and the neighbour step keeping the farther count (logic_bench). The core measures 116.7 by 611.9 um (`vfc_oscillator.area_um2` 71404 um2), the op-amp 75.9 by 101.4 um (7695 um2), and the routed calibration logic 162.7 by 162.7 um (26,486 um2). `doc/layout.rst` describes the floorplan and `doc/model.rst` the real-number model and its records.
 
-The CI run had not finished when this README was written (it had passed the drawn cells' configurations, finished startup, fullscale, linearity and jitter at every corner, loop at tt and ss_hot, and the 30 mismatch samples, whose figure it matched to the single run). Rows marked as single runs come from `signoff sim signoff/fenrampvfc.toml BENCH --corner CORNER` within an hour of that clone: low_input and loop at ss_cold and ff_cold on the same circuit, and zero_return at tt on the circuit before the VMID decoupling. The rows it had not reached when this was written are judged by the landing CI, and the project's own rows at the corners not run by hand may still fail there.
+Calibrated codes: 14 at tt, 3 at ss_hot, 5 at ss_cold, 28 at ff_cold and 15 at sf_cold (startup bench, logic co-simulated). At tt codes 14 and 15 lie about equally far from 256 counts and the logic keeps the lower on a tie, which gives 1.0122 MHz.
 
-Calibrated codes: 15 at tt and sf_cold, 3 at ss_hot, 5 at ss_cold, 29 at ff_cold (startup bench, logic co-simulated); the benches' own search finds 15, 4, 5, 29 and 15, within one code of the logic's. After DONE the fullscale bench's triangle mean reads -12.7 to -20.9 mV over the corners without mismatch (listed as slow_mode_mean), and at sf_cold the startup bench's mean leaves 20 mV of its final value only after DONE (62.9 us).
-
-The startup bench took 534 s (ss_hot) and 620 s (tt), but 1471 to 1616 s at the three cold corners, with eight simulations at once. Its budget is 8 minutes and its worst corner must finish within half of its time-out, both missed and listed in `signoff/pending` as startup_runtime; every bench runs two to three times longer at the cold corners than at tt (listed as bench_runtime). The real-number model, the logic bench and reset test, the flow, the model and logic faults and the datasheet are not built yet and stand open in `signoff/pending`.
+Run times in that CI run, eight simulations at once: the startup bench 490 to 512 s a corner, just over its budget of 8 minutes (374 to 420 s in the run before, on commit a326959) and within half of its 30-minute time-out; fullscale 240 to 341 s, linearity 394 to 488 s, loop 187 to 292 s, model 156 to 255 s, low_input and zero_return 534 to 599 s (their time-out is 60 minutes), jitter 199 to 659 s (its noise analysis keeps the Sparse solver, which is slow at the cold corners). The whole `.ci/run` took 54 minutes against an aim of 30.
 
 ## Use
 
