@@ -59,7 +59,7 @@ def read_values(path):
                 value = float(record["value"])
             except ValueError:
                 raise MeasurementError(f"{path}: {record['row']} has no number") from None
-            values.setdefault(record["row"], {})[record["where"]] = value
+            values.setdefault(record["row"], {}).setdefault(record["where"], []).append(value)
     return values
 
 
@@ -78,8 +78,11 @@ def limit_text(row):
     return text
 
 
-def figure_text(value):
-    return f"{value:.4g}"
+def figure_text(values):
+    """One figure, or the least and greatest of a statistic's bounds."""
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    return f"{min(values):.4g} to {max(values):.4g}"
 
 
 def table(rows, values):
@@ -88,10 +91,10 @@ def table(rows, values):
         figures = values.get(row["name"], {})
         cells = []
         for corner in CORNERS:
-            matches = [value for where, value in figures.items() if where.split()[0] == corner]
+            matches = [value for where, value in figures.items() if where == corner]
             cells.append(figure_text(matches[0]) if matches else "")
         others = [f"{figure_text(value)} ({where})" for where, value in figures.items()
-                  if where.split()[0] not in CORNERS]
+                  if where not in CORNERS]
         if others:
             cells[0] = "; ".join(([cells[0]] if cells[0] else []) + others)
         if not any(cells):

@@ -51,3 +51,12 @@ def test_missing_file_fails(tmp_path):
 def test_unknown_bench_fails():
     with pytest.raises(MeasurementError):
         datasheet.table([{"name": "x", "figure": "other.y", "max": 1}], {})
+
+
+def test_statistic_bounds_both_shown(tmp_path):
+    values = datasheet.read_values(write(tmp_path / "values.csv",
+                                         'row,where,value\nmean_offset,"tt, 3sigma of 30 samples",14.15,\n'
+                                         'mean_offset,"tt, 3sigma of 30 samples",2.42,\n'))
+    lines = datasheet.table([{"name": "mean_offset", "figure": "mismatch.mean_offset_mv", "min": -20, "max": 20}],
+                            values)
+    assert lines[0][2] == "2.42 to 14.15 (tt, 3sigma of 30 samples)"
