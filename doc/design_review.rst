@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the architecture was checked for faults that a concrete case could show: headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run. Each case below failed on the plan as first written. The table gives its fix and the run that covers it, with that run's result on the schematic. Results marked CI come from the sign-off run of this change (``signoff run signoff/fenrampvfc.toml``), and the others from the single-corner run named.
+Before design work the architecture was checked for faults that a concrete case could show: headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run. Each case below failed on the plan as first written. The table gives its fix and the run that covers it, with that run's result on the schematic. Results marked CI come from ``.ci/run`` on a clean clone of commit ed3ac59 (extracted core), and the others from the single-corner run named.
 
 .. list-table::
    :header-rows: 1
@@ -16,47 +16,47 @@ Before design work the architecture was checked for faults that a concrete case 
      - high
      - The function rows hold the mid-scale error to ±2% of full scale, in the unit of the full-scale tolerance. td is budgeted under 5 ns at tt and 7 ns at every corner.
      - startup bench at every corner (mid_error_pct); the run at ss_hot with the code forced to the worse neighbour is not built
-     - CI: mid_error_pct -0.23 %FS at tt, from -0.78 (ff_cold) to 0.12 %FS (sf_cold) over the corners; td reads 6.2 to 10.3 ns in the fullscale bench (listed as td_budget)
+     - CI: mid_error_pct 0.89 %FS at tt, from 0.43 (sf_cold) to 0.99 %FS (ff_cold) over the corners; td reads 1.6 (ff_cold) to 4.0 ns (ss_hot) in the fullscale bench, within the budget since the phase lead
    * - The trim runs out at ff_cold if tt lands at code 16, and a neighbour step from code 31 would wrap to code 0.
      - medium
      - C_nom = 2.5 pF puts tt near code 14. The neighbour step is clamped at codes 0 and 31 in the logic. The fixed part of C1 was later cut to 0.70 C_nom, because the loop delay is longer than budgeted.
      - startup bench at ff_cold and ss_hot printing trim_code; the logic testbench with a parameter set that puts the best code at 0 and at 31
-     - CI: codes 14 (tt, sf_cold), 3 (ss_hot), 4 (ss_cold) and 28 (ff_cold), so three codes of margin at each end
+     - CI: codes 14 (tt), 15 (sf_cold), 3 (ss_hot), 5 (ss_cold) and 28 (ff_cold), so three codes of margin at each end; the logic testbench holds the best code at 0 and at 31 with failures = 0
    * - The compensation loop cannot settle from an empty C2: the centre starts about 0.3 V low and settling ends 81 to 86 us after EN.
      - high
      - C2 is preset to VMID while EN is low, where the loop balances within 0.2 V at every corner, and the crossover is set near 13 kHz.
      - startup bench at every corner (mean_settle_us)
-     - CI: 15.7 to 23.6 us after EN over the corners, 20.3 us at tt (limit 80 us)
+     - CI: 11.8 to 21.2 us after EN at four corners, 17.4 us at tt, and 63.2 us at sf_cold, where the mean moves again after the switch to the slow mode (limit 80 us)
    * - An AC loop break reads the compensation loop's crossover 4 to 12 times high, because the triangle saturates the OTA.
      - high
      - The loop bench is a transient at 10% input with a 10 mV step of VMID, the input stacked on it, and the phase margin estimated from the overshoot of the period-averaged mean.
      - loop bench at every corner
-     - CI: no overshoot at any corner, 75.1 to 75.9 deg (limit 45); an earlier run with coarse time steps read a false 31.9% overshoot at ss_hot (see the note on the startup run time)
+     - CI: no overshoot at any corner, 74.4 to 75.9 deg (limit 45); an earlier run with coarse time steps read a false 31.9% overshoot at ss_hot (see the note on the startup run time)
    * - The saturated OTA is a leaky integrator with a DC gain near 18, which leaves the mean about 44 mV off.
      - medium
      - Cascoded OTA output, DC gain above 400 with the effective transconductance. The same saturation turns a gain error e between the OTA's two output paths into a balance error of e·VDD/8, so the mirrors run at low gm/ID on 80 um2 each.
      - fullscale bench (mean_offset_mv) and mismatch bench
-     - CI: fullscale mean -0.29 mV at tt and -2.4 to 2.0 mV over the corners; 30 mismatch samples at tt, mean with 3 sigma from -10.0 to 12.1 mV (limit ±20 mV)
+     - CI: fullscale mean -14.4 mV at tt and -12.5 to -25.5 mV over the corners in the slow mode (listed as slow_mode_mean); 30 mismatch samples at tt, the worse mode's mean with 3 sigma from 2.4 to 14.2 mV (limit ±20 mV, signoff sim ... mismatch --corner tt on commit c1f4f98)
    * - With the fixed IBIAS a 50 MHz op-amp falls to about 34 MHz at ss_hot, and its lag alone is 5.2 ns.
      - medium
      - Unity-gain frequency at least 80 MHz at every corner.
      - opamp bench (ugf_mhz), fullscale bench (td_ns)
-     - CI: unity-gain frequency 99.7 MHz (ss_hot) to 156 MHz (ss_cold), phase margin 53.1 to 65.4 deg; td 6.2 to 10.3 ns
+     - CI: unity-gain frequency 114 MHz (ss_hot) to 186 MHz (ss_cold), phase margin 49.9 to 66.3 deg, drawn op-amp extracted; td 1.6 to 4.0 ns
    * - The jitter estimate of a frozen ramp depends on where the noise sweep starts, 630 ps from 1 kHz and 980 ps with a 100 MOhm hold resistor.
      - medium
      - The held integrator's noise is weighted by the window of one period, 4 sin²(π f T), and node X's own noise is added at two crossings. The estimate must move by under 10% when the sweep start moves from 100 Hz to 10 kHz.
      - jitter bench (jitter_start_shift_pct); unit test with white noise that expects √(S·T/2)/C
-     - CI: 217 to 344 ps (limit 500 ps); moving the sweep start from 100 Hz to 10 kHz moves the estimate by 0.18 to 0.32%; the white-noise unit test passes in make unit
+     - CI: 179 to 259 ps (limit 500 ps); moving the sweep start from 100 Hz to 10 kHz moves the estimate by 0.31 to 0.49%; the white-noise unit test passes in make unit
    * - An up-shifter sized to flip at ss_cold sticks at sf_cold, where the cross-coupled PMOS is 1.5 times stronger.
      - medium
      - Pull-downs of W 2u, 2.5 times the width that flips at the worse of sf_cold and ss_cold (ss_cold here), with VDDL at 1.08 V.
      - shifters bench at every corner (up_flips); startup bench at sf_cold
-     - CI: the startup bench calibrates at sf_cold (code 14, DONE at 62.1 us); the shifters bench is not run by CI, since no row uses it; it flipped at all five corners in single-corner runs of the first cut
+     - CI: the startup bench calibrates at sf_cold (code 15, DONE at 61.8 us); the shifters bench is not run by CI, since no row uses it; it flipped at the four crossings (doc/crossings.rst) and at all five corners in single-corner runs of the first cut
    * - hv gate rating exceeded at 3.6 V.
      - medium
      - Every device that sees the full supply at the rated length. VE stays near 1.3 V in operation and under VDD - 0.7 V with VD at ground, so it needs no separate clamp. The remaining excess at 3.6 V is stated in the datasheet.
      - startup bench at ff_cold printing the largest gate voltage of each device group
-     - CI at ff_cold: supply 3.60 V, switch gates 3.64 V, shifters 3.61 V, select 3.65 V, VE 1.43 V; above the 3.3 V rating of the process specification, as the datasheet states
+     - CI at ff_cold: supply 3.60 V, switch gates 3.63 V, shifters 3.66 V, select 3.66 V, VE 1.43 V; above the 3.3 V rating of the process specification, as the datasheet states
    * - Below about 2.5% of full scale the compensation loop follows the triangle and corrupts the frequency.
      - high
      - A slow mode after DONE and a hold; see the second round below (findings 11 and 20 there).
