@@ -7,4 +7,4 @@ VDD reaches the IP through the bench's 1 Ohm with no capacitance of its own beyo
 
 Fix: a 10 pF cap_cmim decouples VDD inside vfc_core, as an IP on a shared supply would have anyway.
 
-The CI run of commit ed3ac59, with the decoupling, then stopped one of the 30 mismatch samples (tt, sample 29) the same way at 0.26 us, during the supply ramp. A 1.5 us copy of that sample failed with KLU and with Sparse alike, and without the decoupling it passed. It passed with ``rshunt=1e12`` (1 TOhm from every node to ground), with trap integration, and with a 1 ns step limit. The configuration now sets ``rshunt=1e12``, which puts at most 3.6 pA into any node (1.6 pA into VD, a tenth of a millivolt of the slow mode's mean). With it, 1.5 us copies of all 66 runs of that CI run (every bench, corner and sample, the code searches at full length) ran through, where without it sample 29 alone stopped. The whole CI was not run again on that change.
+The CI run of commit ed3ac59, with the decoupling, then stopped one of the 30 mismatch samples (tt, sample 29) the same way at 0.26 us, during the supply ramp. A 1.5 us copy of that sample failed with KLU and with Sparse alike, and without the decoupling it passed. It passed with ``rshunt=1e12`` (1 TOhm from every node to ground), with trap integration, and with a 1 ns step limit. Set in the whole configuration, ``rshunt=1e12`` carried 1.5 us copies of all 66 runs of that CI run through, but the full startup bench at sf_cold then stopped with a time step too small at 67.2 us, after DONE, where it had passed without it. The mismatch deck alone therefore sets ``rshunt=1e12``, which puts at most 3.6 pA into any node (1.6 pA into VD, a tenth of a millivolt of the slow mode's mean), and all 30 samples ran through with it (``signoff sim signoff/fenrampvfc.toml mismatch --corner tt``). Every other deck runs as in the CI run of ed3ac59. These stops are numerical, come and go with small changes anywhere in the circuit, and their root cause in the time-step control is not found.
