@@ -52,7 +52,7 @@ C2 is preset only while EN is low, and a preset while VDD is still down leaves C
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit ed3ac59 with an empty HOME (25 December 2026, 14:48 to 15:42), except mean_offset. That run met every row but mean_offset, whose sample 29 stopped with a time step too small during the supply ramp (see the note on VDD's time step). Commit c1f4f98 adds 1 TOhm from every node to ground against that, and the mean_offset figure below comes from `signoff sim signoff/fenrampvfc.toml mismatch --corner tt` on it. The whole CI was not run again on c1f4f98. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted netlist. The compensation loop, the bias, the level shifters and the kit cells are schematic, since they are not drawn. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
+Figures from `.ci/run` on a clean clone of commit ed3ac59 with an empty HOME (25 December 2026, 14:48 to 15:42), except mean_offset. That run met every row but mean_offset, whose sample 29 stopped with a time step too small during the supply ramp (see the note on VDD's time step). The mismatch deck now sets 1 TOhm from every node to ground against that (commit f128d7c), and the mean_offset figure below comes from `signoff sim signoff/fenrampvfc.toml mismatch --corner tt` with that setting (commit c1f4f98, which set it for every deck). The whole CI was not run again after ed3ac59. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted netlist. The compensation loop, the bias, the level shifters and the kit cells are schematic, since they are not drawn. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
