@@ -47,3 +47,15 @@ def report(name, value, digits=6):
     if value is None or not np.isfinite(value):
         raise MeasurementError(f"figure {name} is not a finite number")
     print(f"{name} = {value:.{digits}g}")
+
+
+def list_table(comment, rows, widths=None):
+    """A reStructuredText list-table under a comment line, the first row as its header."""
+    text = [f".. {comment}", "", ".. list-table::", "   :header-rows: 1"]
+    if widths:
+        text.append("   :widths: " + " ".join(str(width) for width in widths))
+    text.append("")
+    for row in rows:
+        text.append("   * - " + (row[0] or " "))
+        text += ["     - " + (cell or " ") for cell in row[1:]]
+    return "\n".join(text) + "\n"

@@ -42,19 +42,23 @@ def trim_code(vectors, level):
     return code
 
 
+def finish(figure, target, *axes):
+    for each in axes:
+        each.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=DPI)
+    plt.close(figure)
+
+
 def transfer(records, target):
     data = read_csv(os.path.join(records, "transfer_tt.csv"), ["fraction", "frequency_hz", "deviation_pct_fs"])
     figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     upper.plot(100 * data["fraction"], data["frequency_hz"] / 1e3, ".-", markersize=3)
     upper.set_ylabel("FOUT (kHz)")
-    upper.grid(True, alpha=0.3)
     lower.plot(100 * data["fraction"], data["deviation_pct_fs"], ".-", markersize=3, color="tab:red")
     lower.set_ylabel("INL (%FS)")
     lower.set_xlabel("input (% of full scale)")
-    lower.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target, dpi=DPI)
-    plt.close(figure)
+    finish(figure, target, upper, lower)
 
 
 def temperature(records, target):
@@ -63,10 +67,7 @@ def temperature(records, target):
     axes.plot(data["temp_c"], data["fs_mhz"], "o-")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("full-scale FOUT (MHz)")
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target, dpi=DPI)
-    plt.close(figure)
+    finish(figure, target, axes)
 
 
 def calibration(run, target):
@@ -91,10 +92,7 @@ def calibration(run, target):
     axes.set_ylim(-1, 32)
     axes.set_xlabel("time (us), EN rising at 2 us")
     axes.set_ylabel("TRIM[4:0]")
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target, dpi=DPI)
-    plt.close(figure)
+    finish(figure, target, axes)
 
 
 def main(argv):

@@ -65,7 +65,7 @@ Figures from `.ci/run` on a clean clone of commit ed3ac59 with an empty HOME (25
 | duty_cycle | 48 to 52 % | 49.38 % | 49.15 % (ss_hot) | fullscale, calibrated code |
 | supply_current | at most 1 mA | 0.369 mA | (tt only) | fullscale, calibrated code |
 | jitter | at most 500 ps | 213 ps | 259 ps (ss_hot) | jitter, estimate from .noise |
-| mean_offset | -20 to 20 mV, 3 sigma | 2.4 to 14.2 mV | (tt, 30 samples) | mismatch, worse of the two modes |
+| mean_offset | -20 to 20 mV, 3 sigma | 2.4 to 14.2 mV | (tt, 30 samples) | mismatch, worse of the two modes; signoff sim on commit c1f4f98, not the CI run |
 | opamp_stability | at least 45 deg | 64.0 deg | 49.9 deg (ss_cold) | opamp, drawn op-amp extracted |
 | loop_stability | at least 45 deg | 75.9 deg | 74.4 deg (ss_cold) | loop, fast mode |
 | model_fullscale | -1.5 to 1.5 % | -0.17 % | -0.64 % (ss_hot) | model against the extracted core |
