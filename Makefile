@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/fenrampvfc.toml
 DRAWN_CONFIGS := signoff/vfc_opamp.toml signoff/vfc_oscillator.toml
 
-.PHONY: all tables unit sim test plots clean
+.PHONY: all tables unit sim test plots clean newton-count
 
 all: cosim
 
@@ -13,6 +13,7 @@ include layout/layout.mk
 include layout/rules.mk
 include benches/crossings.mk
 include model/model.mk
+include tools/tools.mk
 
 tables:
 	$(PYTHON) -m fenrampvfc.tables fenrampvfc/tables

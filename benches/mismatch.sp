@@ -13,10 +13,6 @@ Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code=14 finish
 Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
 Xload fout_load fout vddl 0 sg13g2_buf_1
 
-* 1 TOhm from every node to ground (1.6 pA into VD, 0.1 mV of the slow mode's mean): without it one
-* sample stopped with a time step too small during the supply ramp
-.option rshunt=1e12
-
 .control
 save v(xcore.tri) v(xcore.fout_h) v(xcore.xcompensation.vd) v(vdd)
 tran 2n 60u 0 5n

@@ -32,7 +32,12 @@ save v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(t
 * reltol 2e-4 moved fs_freq_mhz by 0.003% and td by 0.08% against 1e-4 on this deck (schematic core), for 14% fewer iterations
 option reltol=2e-4
 stop when v(done) > 0.9
-tran 2n 105u 0 20n
+* 5 ns step limit: at 20 ns a triangle reversal could begin with a step of up to 20 ns, and at sf_cold the
+* Schmitt trigger's Newton iteration then needed 10 or more iterations at 384 attempts and ran out of
+* its 100 at two; ngspice keeps the last iterate when it cuts the step, and one such run stopped with a
+* time step too small at 70.2 us. At 5 ns: 12 attempts of 10 or more, none of 20, in 406 s against 421 s
+* (see the note on VDD's time step)
+tran 2n 105u 0 5n
 delete all
 alter @vclk[pulse] = [ 0 0 0 0.5n 0.5n 15.125n 1 1 ]
 resume

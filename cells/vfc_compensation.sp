@@ -98,6 +98,29 @@ XMdown8 down8 dns down7 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p
 XMdown9 down9 dns down8 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XMdown10 nc dns down9 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
+* wire loads between the stacked devices, 5 fF a node as in the shifters: the 40 um long units are
+* drawn apart, joined by wire. A node between two units, with its junctions' few tenths of a fF alone,
+* floated whenever its stack carried no current, and ngspice's Newton steps on it reached ten volts
+* (see the note on VDD's time step)
+Cwu1 up1 vss 5f
+Cwu2 up2 vss 5f
+Cwu3 up3 vss 5f
+Cwu4 up4 vss 5f
+Cwu5 up5 vss 5f
+Cwu6 up6 vss 5f
+Cwu7 up7 vss 5f
+Cwu8 up8 vss 5f
+Cwu9 up9 vss 5f
+Cwd1 down1 vss 5f
+Cwd2 down2 vss 5f
+Cwd3 down3 vss 5f
+Cwd4 down4 vss 5f
+Cwd5 down5 vss 5f
+Cwd6 down6 vss 5f
+Cwd7 down7 vss 5f
+Cwd8 down8 vss 5f
+Cwd9 down9 vss 5f
+
 * output cascodes, shared by both paths
 * gm*ro near 100 each: Rout above 5 GOhm, DC gain with gm_eff above 5000
 XMpc vd pcas pc vdd sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -160,6 +183,18 @@ XMs2n slavef slow vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1
 XMs2p slavef slow vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMt4n slavef swb slave vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMt4p slavef swd slave vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* latch node loads
+* 5u by 5u, about 40 fF on each node of the two latches, so that a latch flips over a few ns and not
+* within one time step: without them a latch half set while the supplies ramp sent ngspice's Newton
+* steps to tens of volts and a NaN, and the run stopped with a time step too small (see the note on
+* VDD's time step); the flip-flop has a half period of SW, 0.5 us at full scale, to settle
+XCml1 master vss cap_cmim w=5u l=5u
+XCml2 masterb vss cap_cmim w=5u l=5u
+XCml3 masterf vss cap_cmim w=5u l=5u
+XCsl1 slave vss cap_cmim w=5u l=5u
+XCsl2 slow vss cap_cmim w=5u l=5u
+XCsl3 slavef vss cap_cmim w=5u l=5u
 
 * fast, the complement
 XMfn fast slow vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
