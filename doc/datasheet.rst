@@ -83,7 +83,7 @@ Recalibration
 Characteristics
 ---------------
 
-The table gives every row of the specification and of the project's own configuration, with its limit and its figure at each corner. Corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C, fast passives) and sf_cold (3.0 V, -40 C, typical passives); the ss corners take the slow passives. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted layout. The compensation loop, bias and level shifters are not drawn and are simulated from their schematics with estimated wire loads. An empty cell is a corner that the row is not judged at. The figures come from ``.ci/run`` on a clean clone of commit ed3ac59, except mean_offset, which comes from ``signoff sim signoff/fenrampvfc.toml mismatch --corner tt`` on commit c1f4f98 with 1 TOhm from every node to ground, which the mismatch deck now sets (in that CI run one of its 30 samples stopped with a time step too small).
+The table gives every row of the specification and of the project's own configuration, with its limit and its figure at each corner. Corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C, fast passives) and sf_cold (3.0 V, -40 C, typical passives); the ss corners take the slow passives. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted layout. The compensation loop, bias and level shifters are not drawn and are simulated from their schematics with estimated wire loads. An empty cell is a corner that the row is not judged at. The figures come from ``.ci/run`` on a clean clone of commit f1efd57, which met every row and ended SIGNOFF PASS.
 
 .. include:: datasheet_rows.rst
 

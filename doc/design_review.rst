@@ -36,7 +36,7 @@ Before design work the architecture was checked for faults that a concrete case 
      - medium
      - Cascoded OTA output, DC gain above 400 with the effective transconductance. The same saturation turns a gain error e between the OTA's two output paths into a balance error of e·VDD/8, so the mirrors run at low gm/ID on 80 um2 each.
      - fullscale bench (mean_offset_mv) and mismatch bench
-     - CI: fullscale mean -14.4 mV at tt and -12.5 to -25.5 mV over the corners in the slow mode (listed as slow_mode_mean); 30 mismatch samples at tt, the worse mode's mean with 3 sigma from 2.4 to 14.2 mV (limit ±20 mV, signoff sim ... mismatch --corner tt on commit c1f4f98)
+     - CI: fullscale mean -14.4 mV at tt and -12.5 to -25.5 mV over the corners in the slow mode (listed as slow_mode_mean); in the CI run of commit f1efd57, with wire loads on the slow OTA's stack nodes, -16.3 mV at tt and -13.7 to -27.3 mV, and 30 mismatch samples at tt, the two modes' means with 3 sigma from 2.9 to 14.4 mV (limit ±20 mV)
    * - With the fixed IBIAS a 50 MHz op-amp falls to about 34 MHz at ss_hot, and its lag alone is 5.2 ns.
      - medium
      - Unity-gain frequency at least 80 MHz at every corner.
@@ -94,9 +94,9 @@ The first cut was read again as netlists and waveforms, run by ``.ci/run`` on a 
      - Result now
    * - The startup bench ran into its 30-minute time-out at every corner on a second machine, so five rows had no figure.
      - high
-     - CLK is sensed at the pin through its 50 Ohm source, the clock stops at DONE, the windows end at 105 us, the step limit is 20 ns with trtol 2, reltol is 2e-4 in this deck, and the extracted core's fingers are merged (see the note on the startup bench's cost).
+     - CLK is sensed at the pin through its 50 Ohm source, the clock stops at DONE, the windows end at 105 us, the step limit is 20 ns with trtol 2 (5 ns since commit f1efd57, see the note on VDD's time step), reltol is 2e-4 in this deck, and the extracted core's fingers are merged (see the note on the startup bench's cost).
      - the CI run's own times
-     - CI run of commit 7e2869a, eight simulations at once: 534 s (ss_hot), 620 s (tt), 1471 s (ff_cold), 1501 s (sf_cold) and 1616 s (ss_cold), extracted core; the 8-minute budget and half of the time-out were missed at the cold corners. Sparse 1.3 factored the matrix seven times slower at -40 C, and every deck but jitter's now uses KLU: 374 to 420 s a corner in the CI run of commit a326959 and 490 to 512 s in that of commit ed3ac59, eight simulations at once, within half of the 30-minute time-out and near the 8-minute budget (see the note on the cold corners' run time)
+     - CI run of commit 7e2869a, eight simulations at once: 534 s (ss_hot), 620 s (tt), 1471 s (ff_cold), 1501 s (sf_cold) and 1616 s (ss_cold), extracted core; the 8-minute budget and half of the time-out were missed at the cold corners. Sparse 1.3 factored the matrix seven times slower at -40 C, and every deck but jitter's now uses KLU: 374 to 420 s a corner in the CI run of commit a326959 and 490 to 512 s in that of commit ed3ac59, and 461 to 511 s with a 5 ns step limit in that of commit f1efd57, eight simulations at once, within half of the 30-minute time-out and near the 8-minute budget (see the note on the cold corners' run time)
    * - The compensation loop's ripple bends the transfer below half scale: 1% of full scale read 20% high, and the eight-point INL from 1% read 0.57 %FS at tt (1.04 at ss_cold, 0.70 at ff_cold), with VE swinging 1.4 to 1.7 V at 1%.
      - high
      - A slow mode after DONE: a second OTA path whose pair and diodes run at 1 uA behind a 1 MOhm, 5 pF filter, with 100:1 output mirrors at the fast path's overdrive (10 nA into C2); the fast current fades over about 4 us from an SW edge.

@@ -33,3 +33,5 @@ Fix:
 Checks, each a single run with the counter preloaded (``signoff sim signoff/fenrampvfc.toml BENCH --corner CORNER``, schematic of vfc_compensation): the fault's model run at sf_cold ran through and caught the fault (model_fullscale +13.6 %, model_midscale +13.7 %), with no attempt of 20 or more iterations after the initial operating point in its whole-circuit deck, against 14 of 101 before; zero_return's code search at ss_cold, codes 0, 5, 6 and 31, none against one of 85; startup at sf_cold, 12 attempts of 10 or more and none of 20 with the 5 ns limit, against 384 and 7 (two of 101) at 20 ns, in 406 s against 421 s; loop at ss_cold, fullscale at ff_cold, startup at ss_hot and ff_cold at 20 ns, and zero_return at ff_cold, none after the initial operating points; loop at tt and the 30 mismatch samples at tt, with the first fix alone, none. With the two circuit fixes the 30 mismatch samples also ran through without the 1 TOhm shunt, none of 20 or more (mean_offset 3 sigma 2.9 to 14.4 mV against 2.4 to 14.1 mV with it), so the mismatch deck no longer sets it. Startup at sf_cold read the same figures as on commit fc334df to the digits printed (DONE at 61.75 us, mean settled at 63.22 us, 1.0039 MHz).
 
 Not counted after the fixes: jitter, linearity, low_input, the crossings, and zero_return at tt and ss_cold in full. The CI run of the change is the first whole judgement.
+
+The CI run of commit f1efd57 (clean clone, empty HOME) then ran every bench at every corner and both planted faults through without a stop, and ended SIGNOFF PASS.

@@ -52,22 +52,22 @@ C2 is preset only while EN is low, and a preset while VDD is still down leaves C
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit ed3ac59 with an empty HOME (25 December 2026, 14:48 to 15:42), except mean_offset. That run met every row but mean_offset, whose sample 29 stopped with a time step too small during the supply ramp (see the note on VDD's time step). The mismatch deck now sets 1 TOhm from every node to ground against that (commit f128d7c), and the mean_offset figure below comes from `signoff sim signoff/fenrampvfc.toml mismatch --corner tt` with that setting (commit c1f4f98, which set it for every deck). The whole CI was not run again after ed3ac59. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted netlist. The compensation loop, the bias, the level shifters and the kit cells are schematic, since they are not drawn. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
+Figures from `.ci/run` on a clean clone of commit f1efd57 with an empty HOME (25 December 2026, 18:59 to 19:58), which met every row, caught both planted faults of the configuration and ended SIGNOFF PASS for the IP and for both drawn cells. The CI run before it, on commit fc334df, had failed: ngspice stopped the model bench of the fault trim_bits_crossed at sf_cold with a time step too small, and the fault went unjudged. The note on VDD's time step traces those stops to Newton iterates that reach a NaN, and the circuit and deck changes of f1efd57 that remove them. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted netlist. The compensation loop, the bias, the level shifters and the kit cells are schematic, since they are not drawn. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
 | fs_frequency | 0.98 to 1.02 MHz | 1.0122 MHz | 1.0158 MHz (ff_cold) | startup, logic co-simulated |
 | calibration_time | at most 80 us | 61.8 us | 67.3 us (ss_hot) | startup |
-| mean_settling | at most 80 us | 17.4 us | 63.2 us (sf_cold) | startup |
+| mean_settling | at most 80 us | 18.3 us | 63.2 us (sf_cold) | startup |
 | function_typical | -2 to 2 %FS | 0.89 %FS | (tt only) | startup |
-| function | -2 to 2 %FS | 0.89 %FS | 0.99 %FS (ff_cold) | startup |
+| function | -2 to 2 %FS | 0.89 %FS | 0.995 %FS (ff_cold) | startup |
 | inl | at most 0.5 %FS | 0.132 %FS | 0.162 %FS (ss_hot) | linearity, calibrated code |
 | duty_cycle | 48 to 52 % | 49.38 % | 49.15 % (ss_hot) | fullscale, calibrated code |
 | supply_current | at most 1 mA | 0.369 mA | (tt only) | fullscale, calibrated code |
 | jitter | at most 500 ps | 213 ps | 259 ps (ss_hot) | jitter, estimate from .noise |
-| mean_offset | -20 to 20 mV, 3 sigma | 2.4 to 14.2 mV | (tt, 30 samples) | mismatch, worse of the two modes; signoff sim on commit c1f4f98, not the CI run |
+| mean_offset | -20 to 20 mV, 3 sigma | 2.9 to 14.4 mV | (tt, 30 samples) | mismatch, the two modes |
 | opamp_stability | at least 45 deg | 64.0 deg | 49.9 deg (ss_cold) | opamp, drawn op-amp extracted |
-| loop_stability | at least 45 deg | 75.9 deg | 74.4 deg (ss_cold) | loop, fast mode |
+| loop_stability | at least 45 deg | 75.2 deg | 74.4 deg (ss_cold) | loop, fast mode |
 | model_fullscale | -1.5 to 1.5 % | -0.17 % | -0.64 % (ss_hot) | model against the extracted core |
 | model_midscale | -1.5 to 1.5 % | -0.13 % | -0.40 % (ss_hot) | model against the extracted core |
 | model_inl_64 (stretch) | at most 0.2 %FS | 0.213 %FS | 0.375 %FS (ss_hot): missed, gates nothing | model, 64 points |
@@ -76,7 +76,7 @@ Figures from `.ci/run` on a clean clone of commit ed3ac59 with an empty HOME (25
 | flow_setup_slack | at least 0 ns | 4.64 ns | (slow and fast in one run) | OpenROAD flow, routed |
 | flow_hold_slack | at least 0 ns | 0.124 ns | (slow and fast in one run) | OpenROAD flow, routed |
 | flow_violations | 0 | 0 | | OpenROAD flow, routed |
-| low_input_ripple (own row) | at most 30 mV | 16.5 mV | 17.5 mV (ff_cold) | low_input |
+| low_input_ripple (own row) | at most 30 mV | 16.2 mV | 17.2 mV (ff_cold) | low_input |
 | low_input_inl (own row) | at most 0.5 %FS | 0.191 %FS | 0.191 %FS (tt) | low_input |
 | zero_return_edge (own row) | at most 2 us | 1.04 us | 1.04 us (tt) | zero_return |
 | zero_return_frequency (own row) | -0.5 to 0.5 % | 0.04 % | 0.07 % (ss_cold) | zero_return |
@@ -85,7 +85,7 @@ The drawn cells pass their own configurations in the same run (SIGNOFF PASS for 
 
 Calibrated codes: 14 at tt, 3 at ss_hot, 5 at ss_cold, 28 at ff_cold and 15 at sf_cold (startup bench, logic co-simulated). At tt codes 14 and 15 lie about equally far from 256 counts and the logic keeps the lower on a tie, which gives 1.0122 MHz.
 
-Run times in that CI run, eight simulations at once: the startup bench 490 to 512 s a corner, just over its budget of 8 minutes (374 to 420 s in the run before, on commit a326959) and within half of its 30-minute time-out; fullscale 240 to 341 s, linearity 394 to 488 s, loop 187 to 292 s, model 156 to 255 s, low_input and zero_return 534 to 599 s (their time-out is 60 minutes), jitter 199 to 659 s (its noise analysis keeps the Sparse solver, which is slow at the cold corners). The whole `.ci/run` took 54 minutes against an aim of 30.
+Run times in that CI run, eight simulations at once: the startup bench 461 to 511 s a corner, just over its budget of 8 minutes at three corners and within half of its 30-minute time-out; fullscale 285 to 394 s, linearity 388 to 502 s, loop 222 to 323 s, model 172 to 266 s, low_input 577 to 657 s and zero_return 596 to 652 s (their time-out is 60 minutes), jitter 214 to 714 s (its noise analysis keeps the Sparse solver, which is slow at the cold corners). The whole `.ci/run` took 59 minutes against an aim of 30.
 
 ## Use
 
