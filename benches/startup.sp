@@ -33,10 +33,11 @@ save v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(t
 option reltol=2e-4
 stop when v(done) > 0.9
 * 5 ns step limit: at 20 ns a triangle reversal could begin with a step of up to 20 ns, and at sf_cold the
-* Schmitt trigger's Newton iteration then needed 10 or more iterations at 384 attempts and ran out of
+* Schmitt trigger's Newton iteration then needed 10 or more iterations at 383 attempts and ran out of
 * its 100 at two; ngspice keeps the last iterate when it cuts the step, and one such run stopped with a
-* time step too small at 70.2 us. At 5 ns: 12 attempts of 10 or more, none of 20, in 406 s against 421 s
-* (see the note on VDD's time step)
+* time step too small at 70.2 us. At 5 ns: 11 attempts of 10 or more, none of 20, for 7% more Newton
+* iterations in all (340,408 against 316,595), counted after the initial operating point (see the note
+* on VDD's time step)
 tran 2n 105u 0 5n
 delete all
 alter @vclk[pulse] = [ 0 0 0 0.5n 0.5n 15.125n 1 1 ]

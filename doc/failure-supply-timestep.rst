@@ -30,7 +30,7 @@ Fix:
 2. 5 fF of wire on each node between the stacked units, as the shifters carry, since the units are drawn apart and joined by wire.
 3. A 5 ns step limit in the startup deck, as the fullscale, linearity, mismatch and model decks already had, in place of 20 ns.
 
-Checks, each a single run with the counter preloaded (``signoff sim signoff/fenrampvfc.toml BENCH --corner CORNER``, schematic of vfc_compensation): the fault's model run at sf_cold ran through and caught the fault (model_fullscale +13.6 %, model_midscale +13.7 %), with no attempt of 20 or more iterations after the initial operating point in its whole-circuit deck, against 14 of 101 before; zero_return's code search at ss_cold, codes 0, 5, 6 and 31, none against one of 85; startup at sf_cold, 12 attempts of 10 or more and none of 20 with the 5 ns limit, against 384 and 7 (two of 101) at 20 ns, in 406 s against 421 s; loop at ss_cold, fullscale at ff_cold, startup at ss_hot and ff_cold at 20 ns, and zero_return at ff_cold, none after the initial operating points; loop at tt and the 30 mismatch samples at tt, with the first fix alone, none. With the two circuit fixes the 30 mismatch samples also ran through without the 1 TOhm shunt, none of 20 or more (mean_offset 3 sigma 2.9 to 14.4 mV against 2.4 to 14.1 mV with it), so the mismatch deck no longer sets it. Startup at sf_cold read the same figures as on commit fc334df to the digits printed (DONE at 61.75 us, mean settled at 63.22 us, 1.0039 MHz).
+Checks, each a single run with the counter preloaded (``signoff sim signoff/fenrampvfc.toml BENCH --corner CORNER``, schematic of vfc_compensation): the fault's model run at sf_cold ran through and caught the fault (model_fullscale +13.6 %, model_midscale +13.7 %), with no attempt of 20 or more iterations after the initial operating point in its whole-circuit deck, against 14 of 101 before; zero_return's code search at ss_cold, codes 0, 5, 6 and 31, none against one of 85; startup at sf_cold, 11 attempts of 10 or more and none of 20 with the 5 ns limit, against 383 and 6 (two of 101) at 20 ns, for 7 % more Newton iterations in all (340,408 against 316,595; the two runs' wall times, 406 and 421 s, were taken on a loaded machine and do not compare), all counted after the initial operating point; loop at ss_cold, fullscale at ff_cold, startup at ss_hot and ff_cold at 20 ns, and zero_return at ff_cold, none after the initial operating points; loop at tt and the 30 mismatch samples at tt, with the first fix alone, none. With the two circuit fixes the 30 mismatch samples also ran through without the 1 TOhm shunt, none of 20 or more (mean_offset 3 sigma 2.9 to 14.4 mV against 2.4 to 14.1 mV with it), so the mismatch deck no longer sets it. Startup at sf_cold read the same figures as on commit fc334df to the digits printed (DONE at 61.75 us, mean settled at 63.22 us, 1.0039 MHz).
 
 Not counted after the fixes: jitter, linearity, low_input, the crossings, and zero_return at tt and ss_cold in full. The CI run of the change is the first whole judgement.
 
