@@ -9,14 +9,12 @@ XMtail tail gtail vss vss sg13_hv_nmos w=8u l=20u ng=1 ad=2.72p as=2.72p pd=16.7
 XMgn nbias fast gtail vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * fast path off
-* the OTA's lag leaves vd 9 mV off its period mean at the sw edge at full scale, so the fast current is
-* not cut at once: 50 nA discharges the tail gate (about 0.7 pF), and the current fades over about
-* 4 us, several periods, so vd ends at its mean
+* 50 nA discharges the tail gate, about 0.7 pF, so the fast current fades over about 4 us and vd ends at its mean
+* (see the note on the step at the change to the slow mode)
 XMgs gtail slow gsink vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMgi gsink nbias vss vss sg13_hv_nmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
-* mirror gates to the rails some 4 to 10 us after the edge, once the fast current has faded; a mirror
-* left to discharge its own gates would feed vd a decaying nA for hundreds of us
+* mirror gates to the rails 4 to 10 us after the edge, so that no gate charge decays into vd
 XMrp fade slow vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMrs fade slow fsink vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMri fsink nbias vss vss sg13_hv_nmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -34,9 +32,8 @@ XMintri dtri tri tail vss sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.7u
 XMinmid dmid vmid tail vss sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 
 * pmos loads and mirrors
-* the triangle saturates the OTA, so a gain error e between its two output paths moves the balance by e*VDD/8;
-* W/L 0.2 at L 20u runs them near 0.6 V overdrive, e near 0.2% a pair (sigma 0.5 mV over 80 um2);
-* at W/L 0.1 the NMOS output device left saturation under its cascode and the balance moved 36 mV
+* the triangle saturates the OTA, so a gain error e between its two output paths moves the balance by e*VDD/8
+* W/L 0.2 at L 20u runs them near 0.6 V overdrive, e near 0.2% a pair (sigma 0.5 mV over 80 um2)
 XMp1 dtri dtri vdd vdd sg13_hv_pmos w=4u l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMp2 dmid dmid vdd vdd sg13_hv_pmos w=4u l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMp3 dn dtri vdd vdd sg13_hv_pmos w=4u l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -44,20 +41,17 @@ XMp4 pc dmid vdd vdd sg13_hv_pmos w=4u l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=
 
 * nmos mirror
 * same reasoning, 0.35 V overdrive and sigma 0.8 mV over 80 um2
+* at W/L 0.1 the output left saturation under its cascode (see the note on the fast mirrors out of saturation)
 XMn1 dn dn vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMn2 nc dn vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * slow ota, always on
-* the pair and every diode run at 1 uA, and the output mirrors cut the current 100 times, so that no
-* node in the path is slower than about 0.5 us; a path at 10 nA throughout kept its gates settling for
-* some 50 us (same overdrive and area at 200 times less current)
+* pair and diodes at 1 uA, outputs cut 100:1, so that no node in the path is slower than about 0.5 us
+* (see the note on the slow OTA following the triangle's peaks)
 XMst tails nbias vss vss sg13_hv_nmos w=4u l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * slow input filter, 1 MOhm and 5 pF
-* the full-scale triangle reaches the pair at about 20 mV, where the pair is linear and the 100:1
-* mirrors stay in strong inversion; on the bare triangle they swung into weak inversion every half period,
-* where their ratio is not kept, and the balance moved 31 mV. The gate draws no current, so the filter
-* keeps the mean, and a linear filter keeps the triangle's half-wave symmetry
+* the full-scale triangle reaches the pair at about 20 mV, which keeps the 100:1 mirrors in strong inversion
 XRf tri trislow vss rppd w=0.5u l=1872u
 XCf trislow vss cap_cmim w=57.7u l=57.7u
 
@@ -66,10 +60,8 @@ XMsintri dtris trislow tails vss sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p p
 XMsinmid dmids vmid tails vss sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 
 * slow mirrors, all of one unit, 0.4u by 40u
-* diodes are ten units in parallel (W/L 0.1 at 1 uA), 100:1 outputs ten in series (W/L 0.001 at 10 nA),
-* so every device keeps the fast mirrors' overdrive at 160 um2. Ten in series gave 1.7% (PMOS) and
-* 4.5% (NMOS) more than a hundredth of ten in parallel, so the NMOS output units are 41.2u long,
-* which brings the two paths within 0.3%
+* diodes ten units in parallel (W/L 0.1 at 1 uA), 100:1 outputs ten in series (W/L 0.001 at 10 nA),
+* so that every device keeps the fast mirrors' overdrive at 160 um2
 XMsp1 dtris dtris vdd vdd sg13_hv_pmos w=4u l=40u ng=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMsp2 dmids dmids vdd vdd sg13_hv_pmos w=4u l=40u ng=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * down path, 1:1 at 1 uA into the NMOS diode
@@ -87,6 +79,8 @@ XMup8 up8 dmids up7 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.
 XMup9 up9 dmids up8 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XMup10 pc dmids up9 vdd sg13_hv_pmos w=0.4u l=40u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 * down path output
+* 41.2u units bring this path within 0.3% of the up path
+* at 40u the stack ran 4.5% above a hundredth of the diode, the up path 1.7%
 XMdown1 down1 dns vss vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XMdown2 down2 dns down1 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XMdown3 down3 dns down2 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -98,10 +92,8 @@ XMdown8 down8 dns down7 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p
 XMdown9 down9 dns down8 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XMdown10 nc dns down9 vss sg13_hv_nmos w=0.4u l=41.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
-* wire loads between the stacked devices, 5 fF a node as in the shifters: the 40 um long units are
-* drawn apart, joined by wire. A node between two units, with its junctions' few tenths of a fF alone,
-* floated whenever its stack carried no current, and ngspice's Newton steps on it reached ten volts
-* (see the note on VDD's time step)
+* wire between the stacked units, 5 fF a node as in the shifters
+* a node with its junctions alone floats while its stack is off (see the note on VDD's time step)
 Cwu1 up1 vss 5f
 Cwu2 up2 vss 5f
 Cwu3 up3 vss 5f
@@ -157,9 +149,9 @@ XMck2p swd swb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u 
 * master, open while sw is low
 XMt1n done swb master vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMt1p done swd master vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* masterb = nand(master, presetb): with sw high through the whole preset the master is never
-* opened, and a master left at 1 put the loop into the slow mode after EN until the first sw edge
-* the stacked NMOS pair at twice the inverter's width keeps its pull-down strength
+* masterb = nand(master, presetb), so that the preset clears the flip-flop with sw high throughout
+* (see the note on the mode flip-flop left unset by the preset)
+* the stacked nmos pair at twice the inverter's width keeps its pull-down strength
 XMm1n masterb master mstack vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMm1s mstack presetb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMm1p masterb master vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -185,10 +177,8 @@ XMt4n slavef swb slave vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=
 XMt4p slavef swd slave vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * latch node loads
-* 5u by 5u, about 40 fF on each node of the two latches, so that a latch flips over a few ns and not
-* within one time step: without them a latch half set while the supplies ramp sent ngspice's Newton
-* steps to tens of volts and a NaN, and the run stopped with a time step too small (see the note on
-* VDD's time step); the flip-flop has a half period of SW, 0.5 us at full scale, to settle
+* about 40 fF a node, so that a latch flips over a few ns, not within one time step (see the note on VDD's time step)
+* the flip-flop has half a period of sw, 0.5 us at full scale, to settle
 XCml1 master vss cap_cmim w=5u l=5u
 XCml2 masterb vss cap_cmim w=5u l=5u
 XCml3 masterf vss cap_cmim w=5u l=5u
@@ -201,16 +191,14 @@ XMfn fast slow vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XMfp fast slow vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * hold
-* with the input at zero the loop drives the first inverter's threshold outward without end; a replica
-* of that inverter senses the threshold at the upper limit, and a clamp on vd stops it there, so that
-* both triangle thresholds stay inside the op-amp's swing
+* at zero input the loop drives the first inverter's threshold outward without end
+* a replica senses the upper limit and a clamp on vd stops it there, so that both thresholds stay inside the op-amp's swing
 * limit at VDD/2, 2.4 MOhm in all, 1.5 uA at 3.6 V
 XRhu vdd upper vss rppd w=0.5u l=2340u
 XRhl upper vss vss rppd w=0.5u l=2340u
 
-* replica of inv1 at an eighth of its width and four times its length: up to 9 uA, threshold 0.08
-* to 0.14 V below inv1's at the limit over the corners, which the limit allows for; inv1 then stops
-* near 0.53 VDD, inside the 0.58 VDD that the op-amp's swing allows at 3.0 V
+* replica of inv1 at an eighth of its width and four times its length, up to 9 uA
+* its threshold sits 0.08 to 0.14 V below inv1's, so inv1 stops near 0.53 VDD, inside the op-amp's 0.58 VDD at 3.0 V
 XMru2 repu upper vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMru3 repu upper repus vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMru4 repus ve vss vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -219,21 +207,20 @@ XMru4 repus ve vss vss sg13_hv_nmos w=0.5u l=2.4u ng=1 ad=0.17p as=0.17p pd=1.68
 * point, where the second stage's NMOS stays off, so the PMOS clamp sees VDD on its gate
 XMh2n clampu repu hold_on vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMh2p clampu repu vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* the hold acts only once done is high: the fast mode's ripple at 10% input, +-0.25 V on vd, reaches
-* the limit, and a clamp acting every period there stopped the loop bench's fast loop; done itself,
-* not the mode flip-flop, gates it, because a stopped oscillator gives no sw edge to clock the flip-flop
+* gated by done, as the fast mode's ripple on vd reaches the limit
+* done rather than the mode flip-flop, since a stopped oscillator gives no sw edge (see the note on the hold's gating)
 XMh2s hold_on done vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMh2f clampu done vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* 0.2 pF on the gate slows the second stage; with none or 50 fF the loop bench at tt stopped near 8 us with
-* a time step too small
+* 0.2 pF slows the second stage, and less stopped the loop bench with a time step too small
+* (see the note on time-step failures around the hold)
 XCclampu clampu vss cap_cmim w=11.5u l=11.5u
-* sinks the fast OTA's 2 uA near the limit; at W/L 0.2 vd had to reach
-* 1.94 V at ss_cold to sink it, and the upper threshold left the op-amp's swing
+* sinks the fast OTA's 2 uA near the limit, where W/L 0.2 needed vd at 1.94 V at ss_cold
+* (see the note on the hold clamp too weak at ss_cold)
 XMclampu vss clampu vd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* no lower limit: below 0.47 VDD the first inverter's threshold flattens out as M4 saturates, which
-* keeps the lower threshold 0.06 to 0.13 V inside the swing; a lower clamp from a second replica
-* conducted at the balance at ff_cold (251 uA with vd at 1.815 V) and bent the transfer there
+* no lower limit
+* below 0.47 VDD the first inverter's threshold flattens out as M4 saturates, 0.06 to 0.13 V inside the swing
+* a lower clamp conducted at the balance at ff_cold (see the note on the lower hold)
 
 * wire loads
 Cw1 tail vss 5f

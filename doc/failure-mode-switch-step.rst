@@ -5,4 +5,4 @@ The first mode switch cut the fast OTA's tail and drove its mirror gates to the 
 
 VD passes its period mean at the SW edges only if the OTA follows the triangle at once. At full scale the fast mirrors' poles delay the output current by about 0.2 us, a fifth of the period, so at the edge VD sits near the end of its ramp.
 
-The fix lets the fast current fade. At the SW edge the tail gate is opened from nbias and discharged by 50 nA, so the fast current falls to zero over about 4 us, several periods at full scale, and VD ends at its mean. The mirror gates go to the rails about 10 us later, once the current has faded, so that no gate charge decays into VD afterwards.
+The fix lets the fast current fade. At the SW edge the tail gate is opened from nbias, and its capacitance of about 0.7 pF is discharged by 50 nA, so the fast current falls to zero over about 4 us, several periods at full scale, and VD ends at its mean. The mirror gates go to the rails about 10 us later, once the current has faded, so that no gate charge decays into VD afterwards. A mirror left to discharge its own gates would feed VD a decaying nA for hundreds of microseconds.
