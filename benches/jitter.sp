@@ -2,7 +2,7 @@ jitter: noise of the held integrator and of node X at full scale, at the corner'
 .include $ROOT/cells/vfc_core.sp
 .include $ROOT/benches/drive.inc
 
-.param supply_start=1 mid_step=0 mid_step_time=1 code=14 search_supply=1 hold=1u
+.param supply_start=1 mid_step=0 mid_step_time=1 code=0 search_supply=1 hold=1u
 .include $ROOT/benches/fixture.inc
 
 Vin vin_source vmid_source dc {vdd/4} ac 1
@@ -46,15 +46,22 @@ Xload fout_load fout vddl 0 sg13g2_buf_1
 .ends jitter_search
 Xsearch fout jitter_search vdd={vdd*search_supply} vddl={vddl*search_supply} code={code}
 
-* KLU breaks .noise, so this deck alone keeps the Sparse solver
-.option sparse
-
 .control
+save v(fout) v(vddl)
+set search_bits = v.xsearch.xdrive.vbit
+set search_rail = vddl
+set run_step = 5n
+set run_stop = 40u
+set run_max = 10n
 .include $ROOT/benches/code_search.inc
+alterparam code = $search_best_code
 alterparam search_supply = 0
 alterparam hold = 1e9
 reset
 
+* KLU breaks .noise, so the noise analyses alone take the Sparse solver; an option set after the
+* last reset holds, where one set before it would be undone
+option sparse
 op
 let supply = v(vdd)
 wrdata jitter_vdd.txt supply

@@ -3,7 +3,7 @@ loop: compensation loop step response at 10 % of full scale, code 14
 .include $ROOT/benches/drive.inc
 
 * the mid-rail reference steps 10 mV with the input stacked on it
-.param supply_start=0 mid_step=10m mid_step_time=150u
+.param supply_start=0 mid_step=10m mid_step_time=100u
 .include $ROOT/benches/fixture.inc
 
 Vin vin_source vmid_source pwl(0 0 1u {0.1*vdd/4})
@@ -18,7 +18,8 @@ Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control
 save v(xcore.tri) v(xcore.fout_h) v(vdd) v(xcore.ve)
-tran 5n 400u 0 10n
+tran 5n 250u 0 10n
+rusage all
 wrdata loop.txt v(xcore.tri) v(xcore.fout_h) v(vdd) v(xcore.ve)
 .endc
 .end

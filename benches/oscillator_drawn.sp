@@ -2,7 +2,7 @@ fenrampvfc drawn oscillator core: full-scale frequency at the corner's calibrate
 .include $ROOT/cells/vfc_bias.sp
 .include $ROOT/cells/vfc_shift_down.sp
 
-.param supply_start=0 mid_step=0 mid_step_time=1 code=14
+.param supply_start=0 mid_step=0 mid_step_time=1 code=0
 .include $ROOT/benches/fixture.inc
 
 Vin vin_source vmid_source pwl(0 0 1u {vdd/4})
@@ -24,13 +24,19 @@ Xshift fout_high fout vddl 0 vfc_shift_down
 Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control
+save v(fout) v(vddl) v(vdd)
+set search_bits = vt
+set search_inverse = vtb
+set search_rail = vdd
+set run_step = 2n
+set run_stop = 40u
+set run_max = 5n
 .include $ROOT/benches/code_search.inc
-
-save v(fout) v(vddl)
-tran 2n 18u 0 5n
+let final_from = time[length(time) - 1] + 1e-6
+resume
 let level = 0.5 * vecmax(v(vddl))
-meas tran first when v(fout)=$&level rise=4
-meas tran last when v(fout)=$&level rise=10
+meas tran first when v(fout)=$&level rise=1 td=$&final_from
+meas tran last when v(fout)=$&level rise=7 td=$&final_from
 let fs_freq_mhz = 6/(last - first)/1e6
 echo "fs_freq_mhz = $&fs_freq_mhz"
 .endc

@@ -20,8 +20,8 @@ Ibias 0 ibias pwl(0 0 {analog_start} 0 {analog_start+analog_ramp} 10u)
 Rbias ibias 0 10meg
 Cbias ibias 0 1p
 
-* full scale until 92 us, then half scale
-Vin vin_source vmid_source pwl(0 0 {analog_start} 0 {analog_start+analog_ramp} {vdd/4} 92u {vdd/4} 92.2u {vdd/8})
+* full scale until 117 us, then half scale
+Vin vin_source vmid_source pwl(0 0 {analog_start} 0 {analog_start+analog_ramp} {vdd/4} 117u {vdd/4} 117.2u {vdd/8})
 Rin vin_source vin 1k
 
 * clock and enable as in the startup deck, the clock gated by DONE and stopped once it has risen
@@ -35,16 +35,22 @@ Xen_buffer en en_drive vddl 0 sg13g2_buf_1
 Xlogic clk en fout trim0 trim1 trim2 trim3 trim4 sel done vddl 0 vfc_logic
 Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
 Xload fout_load fout vddl 0 sg13g2_buf_1
+.include $ROOT/benches/hold.inc
 
 .control
-save v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.preset)
+save v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.preset) v(xcore.xcompensation.vd) i(vhold_meter)
 option reltol=2e-4
 stop when v(done) > 0.9
-tran 2n 105u 0 20n
+tran 2n 130u 0 20n
 delete all
 alter @vclk[pulse] = [ 0 0 0 0.5n 0.5n 15.125n 1 1 ]
+set balance_start = 92u
+set balance_first = 25u
+.include $ROOT/benches/balance.inc
+alter rhold = 1e15
 resume
 rusage all
-wrdata sequencing.txt v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.preset)
+let held = i(vhold_meter)
+wrdata sequencing.txt v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.preset) v(xcore.xcompensation.vd) held
 .endc
 .end

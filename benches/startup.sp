@@ -5,8 +5,8 @@ startup: power-up, calibration and conversion of the whole circuit
 .param supply_start=0 mid_step=0 mid_step_time=1
 .include $ROOT/benches/fixture.inc
 
-* full scale until 92 us, then half scale
-Vin vin_source vmid_source pwl(0 0 1u {vdd/4} 92u {vdd/4} 92.2u {vdd/8})
+* full scale until 117 us, then half scale
+Vin vin_source vmid_source pwl(0 0 1u {vdd/4} 117u {vdd/4} 117.2u {vdd/8})
 Rin vin_source vin 1k
 
 * clock and enable
@@ -26,9 +26,10 @@ Xen_buffer en en_drive vddl 0 sg13g2_buf_1
 Xlogic clk en fout trim0 trim1 trim2 trim3 trim4 sel done vddl 0 vfc_logic
 Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
 Xload fout_load fout vddl 0 sg13g2_buf_1
+.include $ROOT/benches/hold.inc
 
 .control
-save v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset)
+save v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset) v(xcore.xcompensation.vd) i(vhold_meter)
 * reltol 2e-4 moved fs_freq_mhz by 0.003% and td by 0.08% against 1e-4 on this deck (schematic core), for 14% fewer iterations
 option reltol=2e-4
 stop when v(done) > 0.9
@@ -38,11 +39,18 @@ stop when v(done) > 0.9
 * time step too small at 70.2 us. At 5 ns: 11 attempts of 10 or more, none of 20, for 7% more Newton
 * iterations in all (340,408 against 316,595), counted after the initial operating point (see the note
 * on VDD's time step)
-tran 2n 105u 0 5n
+tran 2n 130u 0 5n
 delete all
 alter @vclk[pulse] = [ 0 0 0 0.5n 0.5n 15.125n 1 1 ]
+
+* the slow-mode balance from vd held over 92 to 117 us, after the full-scale window; vd let go for half scale
+set balance_start = 92u
+set balance_first = 25u
+.include $ROOT/benches/balance.inc
+alter rhold = 1e15
 resume
 rusage all
-wrdata startup.txt v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset)
+let held = i(vhold_meter)
+wrdata startup.txt v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset) v(xcore.xcompensation.vd) held
 .endc
 .end

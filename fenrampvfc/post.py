@@ -17,27 +17,25 @@ FULL_SCALE_HZ = 1e6
 MEAN_TOLERANCE_V = 0.020
 
 FULL_WINDOW_S = (82e-6, 92e-6)
-MID_WINDOW_S = (95e-6, 105e-6)
+# vd held over 92 to 117 us, after the full-scale window, then half scale
+BALANCE_START_S = 92e-6
+BALANCE_END_S = 117e-6
+MID_WINDOW_S = (120e-6, 130e-6)
 
 STARTUP_VECTORS = ["tri", "fout_h", "fout", "done", "trim0", "trim1", "trim2", "trim3", "trim4",
-                   "vdd", "vddl", "ve", "sw", "shifter", "sel_h", "preset"]
+                   "vdd", "vddl", "ve", "sw", "shifter", "sel_h", "preset", "vd", "held"]
 
 
 def trim_code(vectors, vddl, index=-1):
     return sum(int(vectors[f"trim{bit}"][index] > vddl / 2) << bit for bit in range(5))
 
 
-def mean_settling(times, tri, fout_h, vdd, start, final_window):
-    """Settling of the period-averaged triangle mean to its value over final_window."""
+def mean_settling(times, tri, fout_h, vdd, start, stop, final):
+    """Settling of the period-averaged triangle mean to final over the free run from start to stop."""
     edges = measure.crossings(times, fout_h, vdd / 2, "rise")
-    edges = edges[(edges >= start) & (edges <= final_window[1])]
+    edges = edges[(edges >= start) & (edges <= stop)]
     centres, means = measure.period_means(times, tri, edges)
-    last = (centres >= final_window[0]) & (centres <= final_window[1])
-    if not np.any(last):
-        raise MeasurementError("no whole period in the final window")
-    final = means[last].mean()
-    upto = centres <= final_window[1]
-    return measure.settling_time(centres[upto], means[upto], final, MEAN_TOLERANCE_V), final
+    return measure.settling_time(centres, means, final, MEAN_TOLERANCE_V)
 
 
 def calibration_figures(times, vectors, vdd, vddl):
@@ -46,7 +44,12 @@ def calibration_figures(times, vectors, vdd, vddl):
         raise MeasurementError("done never rose")
     report("done_us", (done[0] - ENABLE_S) * 1e6)
 
-    settled, _ = mean_settling(times, vectors["tri"], vectors["fout_h"], vdd, ENABLE_S, FULL_WINDOW_S)
+    # final is the slow mode's settled mean, estimated from vd held after the full-scale window
+    final, _, current = held_estimate(times, vectors["tri"], vectors["held"], vectors["fout_h"], vdd / 2,
+                                      BALANCE_END_S)
+    report("mean_final_mv", 1e3 * (final - vdd / 2))
+    report("current_held_pa", 1e12 * current)
+    settled = mean_settling(times, vectors["tri"], vectors["fout_h"], vdd, ENABLE_S, BALANCE_START_S, final)
     report("mean_settle_us", (settled - ENABLE_S) * 1e6)
 
     report("fs_freq_mhz", measure.frequency(times, vectors["fout"], vddl / 2, *FULL_WINDOW_S) / 1e6)
@@ -75,92 +78,109 @@ def reversal_delay(times, tri, vdd, start, stop):
     return measure.loop_delay(peaks.mean() - troughs.mean(), vdd / 2, (rise + fall) / 2)
 
 
-def fullscale_figures(folder, name):
-    times, vectors = read_wrdata(os.path.join(folder, f"{name}.txt"),
-                                 ["tri", "fout_h", "fout", "vdd", "vddl", "vmid", "supply"])
-    vdd = float(np.median(vectors["vdd"][times > 10e-6]))
-    vddl = float(np.median(vectors["vddl"][times > 10e-6]))
-    stop = times[-1]
-    start = stop - 10e-6
-    return times, vectors, vdd, vddl, start, stop
-
-
-def triangle_offset(times, vectors, vdd, start, stop):
-    edges = measure.crossings(times, vectors["fout_h"], vdd / 2, "rise")
+def triangle_offset(times, tri, fout_h, vdd, start, stop):
+    edges = measure.crossings(times, fout_h, vdd / 2, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
-    _, means = measure.period_means(times, vectors["tri"], edges)
+    _, means = measure.period_means(times, tri, edges)
     return float(means.mean()) - vdd / 2
 
 
-def fullscale(folder):
-    times, vectors, vdd, vddl, start, stop = fullscale_figures(folder, "fullscale")
+# the slow path's transconductance from the mean to the current into vd: 90 nS at tt, 96 nS at ss_cold
+# and about 78 nS at ss_hot from two held levels (code 14, outside CI); fullscale prints it at every corner
+SLOW_GM_S = 88e-9
+HELD_READ_S = 4e-6
+HELD_SECOND_READ_S = 5e-6
+
+
+def held_point(times, tri, held, fout_h, level, window):
+    """Triangle mean and the held current into vd, averaged over the whole periods in a window."""
+    edges = measure.crossings(times, fout_h, level, "rise")
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
+    if len(edges) < 3:
+        raise MeasurementError(f"{len(edges)} rising edges between {window[0]:g} and {window[1]:g} s, 3 needed")
+    _, means = measure.period_means(times, tri, edges)
+    _, currents = measure.period_means(times, held, edges)
+    return float(means.mean()), float(currents.mean())
+
+
+def held_estimate(times, tri, held, fout_h, level, end):
+    """Settled mean from one held level read just before end, through the slow transconductance."""
+    mean, current = held_point(times, tri, held, fout_h, level, (end - HELD_READ_S, end))
+    return mean + current / SLOW_GM_S, mean, current
+
+
+def held_balance(times, tri, held, fout_h, level, first_end, second_end):
+    """Mean at which the held current would vanish, from two held levels, and the slope.
+
+    The held current is what the compensation drives into vd; it falls as the mean rises."""
+    first = held_point(times, tri, held, fout_h, level, (first_end - HELD_READ_S, first_end))
+    second = held_point(times, tri, held, fout_h, level, (second_end - HELD_SECOND_READ_S, second_end))
+    (mean_first, current_first), (mean_second, current_second) = first, second
+    if abs(mean_second - mean_first) < 2e-3:
+        raise MeasurementError("the held levels moved the mean by under 2 mV")
+    gm = (current_first - current_second) / (mean_second - mean_first)
+    if gm <= 0:
+        raise MeasurementError("the held current does not fall as the mean rises")
+    return mean_first + current_first / gm, gm, current_first
+
+
+FULLSCALE_WINDOW_S = (52e-6, 62e-6)
+FULLSCALE_FAST_S = (36e-6, 40e-6)
+# vd held at its own value over 62 to 92 us, then 15 mV higher until 127 us
+FULLSCALE_HOLDS_S = (92e-6, 127e-6)
+
+
+def window_figures(times, vectors, vdd, vddl, start, stop):
     report("freq_mhz", measure.frequency(times, vectors["fout"], vddl / 2, start, stop) / 1e6)
     report("duty_pct", measure.duty_cycle_pct(times, vectors["fout"], vddl / 2, start, stop))
     window = (times >= start) & (times <= stop)
     report("supply_ma", np.trapezoid(vectors["supply"][window], times[window]) / (times[window][-1] - times[window][0]) * 1e3)
-    report("mean_offset_mv", 1e3 * triangle_offset(times, vectors, vdd, start, stop))
+    report("mean_offset_mv", 1e3 * triangle_offset(times, vectors["tri"], vectors["fout_h"], vdd, start, stop))
 
     rise, fall = measure.ramp_slopes(times, vectors["tri"], vdd * 0.4, vdd * 0.6, start, stop)
     report("slope_mismatch_pct", 100 * (rise - fall) / ((rise + fall) / 2))
     report("td_ns", 1e9 * reversal_delay(times, vectors["tri"], vdd, start, stop))
 
 
-C2_F = 20e-12
-# the slow OTA's transconductance at full scale, tt, from the compensation cell alone with TRI driven at
-# 1 MHz: it sees the triangle through its filter, where it is linear at 92 nS
-SLOW_GM_S = 92e-9
-MISMATCH_FAST_S = (25e-6, 35e-6)
-MISMATCH_SLOW_S = (47e-6, 60e-6)
+FULLSCALE_VECTORS = ["tri", "fout_h", "fout", "vdd", "vddl", "vmid", "supply"]
 
 
-def held_periods(times, tri, vd, fout_h, level, window):
-    """Period centres, triangle means, and the OTA's current into C2 from vd's period means."""
-    edges = measure.crossings(times, fout_h, level, "rise")
-    edges = edges[(edges >= window[0]) & (edges <= window[1])]
-    if len(edges) < 6:
-        raise MeasurementError(f"{len(edges)} rising edges between {window[0]:g} and {window[1]:g} s, 6 needed")
-    centres, means = measure.period_means(times, tri, edges)
-    _, held = measure.period_means(times, vd, edges)
-    # vd's period means follow a smooth settling curve; a cubic gives its slope at each centre
-    shift = centres - centres.mean()
-    current = C2_F * np.polyval(np.polyder(np.polyfit(shift, held, 3)), shift)
-    return centres, means, current
+def fullscale(folder):
+    times, vectors = read_wrdata(os.path.join(folder, "fullscale.txt"), FULLSCALE_VECTORS + ["vd", "held"])
+    vdd = float(np.median(vectors["vdd"][times > 10e-6]))
+    vddl = float(np.median(vectors["vddl"][times > 10e-6]))
+    window_figures(times, vectors, vdd, vddl, *FULLSCALE_WINDOW_S)
+
+    report("mean_fast_mv", 1e3 * triangle_offset(times, vectors["tri"], vectors["fout_h"], vdd, *FULLSCALE_FAST_S))
+    balance, gm, _ = held_balance(times, vectors["tri"], vectors["held"], vectors["fout_h"], vdd / 2,
+                                  *FULLSCALE_HOLDS_S)
+    report("mean_slow_mv", 1e3 * (balance - vdd / 2))
+    report("gm_slow_ns", 1e9 * gm)
+
+    # vd at the balance, on the line through the two holds, for a run preset there
+    mean_first, vd_first = held_point(times, vectors["tri"], vectors["vd"], vectors["fout_h"], vdd / 2,
+                                      (FULLSCALE_HOLDS_S[0] - HELD_READ_S, FULLSCALE_HOLDS_S[0]))
+    mean_second, vd_second = held_point(times, vectors["tri"], vectors["vd"], vectors["fout_h"], vdd / 2,
+                                        (FULLSCALE_HOLDS_S[1] - HELD_SECOND_READ_S, FULLSCALE_HOLDS_S[1]))
+    vd_balance = vd_first + (balance - mean_first) * (vd_second - vd_first) / (mean_second - mean_first)
+    report("vd_slow_mv", 1e3 * (vd_balance - vdd / 2))
 
 
-def fast_balance(times, tri, vd, fout_h, level, window):
-    """Mean at which the settling fast loop's current would vanish, from a line of current against mean.
-
-    The fitted slope is the loop's own transconductance, which the settling makes visible."""
-    _, means, current = held_periods(times, tri, vd, fout_h, level, window)
-    if np.ptp(means) < 2e-3:
-        raise MeasurementError("the fast loop moved under 2 mV in its window, too little to fit")
-    slope, offset = np.polyfit(means, current, 1)
-    if slope >= 0:
-        raise MeasurementError("the fast loop's current does not fall as its mean rises")
-    return -offset / slope, -slope
-
-
-def slow_balance(times, tri, vd, fout_h, level, window):
-    """Mean plus the period-averaged current over the slow transconductance."""
-    _, means, current = held_periods(times, tri, vd, fout_h, level, window)
-    return float(means.mean() + current.mean() / SLOW_GM_S), float(current.mean())
+# vd held from the start, read at the end
+MISMATCH_END_S = 60e-6
 
 
 def mismatch(folder):
-    times, vectors = read_wrdata(os.path.join(folder, "mismatch.txt"), ["tri", "fout_h", "vd", "vdd"])
+    times, vectors = read_wrdata(os.path.join(folder, "mismatch.txt"), ["tri", "fout_h", "vdd", "held"])
     vdd = float(np.median(vectors["vdd"][times > 10e-6]))
-    level = vdd / 2
-    fast, gm = fast_balance(times, vectors["tri"], vectors["vd"], vectors["fout_h"], level, MISMATCH_FAST_S)
-    slow, current = slow_balance(times, vectors["tri"], vectors["vd"], vectors["fout_h"], level, MISMATCH_SLOW_S)
-    fast, slow = fast - vdd / 2, slow - vdd / 2
-    report("mean_fast_mv", 1e3 * fast)
-    report("mean_slow_mv", 1e3 * slow)
-    report("gm_fast_us", 1e6 * gm)
-    report("current_slow_pa", 1e12 * current)
-    report("mean_offset_mv", 1e3 * (fast if abs(fast) >= abs(slow) else slow))
+    settled, mean, current = held_estimate(times, vectors["tri"], vectors["held"], vectors["fout_h"], vdd / 2,
+                                           MISMATCH_END_S)
+    report("mean_held_mv", 1e3 * (mean - vdd / 2))
+    report("current_held_pa", 1e12 * current)
+    report("mean_offset_mv", 1e3 * (settled - vdd / 2))
 
 
-LINEARITY_STEPS = [(1.0, 30e-6), (0.75, 40e-6), (0.5, 54e-6), (0.25, 78e-6), (0.1, 138e-6)]
+LINEARITY_STEPS = [(1.0, 45e-6), (0.75, 55e-6), (0.5, 69e-6), (0.25, 93e-6), (0.1, 153e-6)]
 
 
 def linearity(folder):
@@ -176,7 +196,7 @@ def linearity(folder):
     report("inl_pct", measure.inl_pct(fractions, frequencies))
 
 
-LOOP_STEP_S = 150e-6
+LOOP_STEP_S = 100e-6
 
 
 def loop(folder):
@@ -241,9 +261,9 @@ def period_frequency(edges):
 
 
 # fraction of full scale, its step's start and end (s), whole periods measured; as in the deck
-LOW_INPUT_STEPS = [(1.0, 51e-6, 56e-6, 3), (0.75, 56e-6, 63e-6, 3), (0.5, 63e-6, 74e-6, 3),
-                   (0.25, 74e-6, 95e-6, 3), (0.1, 95e-6, 147e-6, 3), (0.05, 147e-6, 251e-6, 3),
-                   (0.025, 251e-6, 361e-6, 1), (0.01, 361e-6, 661e-6, 1)]
+LOW_INPUT_STEPS = [(1.0, 41e-6, 46e-6, 3), (0.75, 46e-6, 53e-6, 3), (0.5, 53e-6, 64e-6, 3),
+                   (0.25, 64e-6, 85e-6, 3), (0.1, 85e-6, 137e-6, 3), (0.05, 137e-6, 241e-6, 3),
+                   (0.025, 241e-6, 351e-6, 1), (0.01, 351e-6, 651e-6, 1)]
 
 
 def low_input(folder):
@@ -267,7 +287,7 @@ def low_input(folder):
 
 RETURN_S = 330e-6
 # slow mode, half scale, in the first run
-REFERENCE_S = (47e-6, 62e-6)
+REFERENCE_S = (50e-6, 65e-6)
 SETTLED_AFTER_S = 20e-6
 ZERO_RETURN_PERIODS = 5
 OPAMP_HEADROOM_V = 0.4
@@ -318,7 +338,7 @@ def zero_return(folder):
 
 
 SEQUENCING_VECTORS = ["tri", "fout_h", "fout", "done", "trim0", "trim1", "trim2", "trim3", "trim4",
-                      "vdd", "vddl", "ve", "preset"]
+                      "vdd", "vddl", "ve", "preset", "vd", "held"]
 
 
 def sequencing(folder):
@@ -334,9 +354,43 @@ def sequencing(folder):
     calibration_figures(times, vectors, vdd, vddl)
 
 
+def supply(folder):
+    """Full-scale figures at a fixed code, in the window of the fullscale bench."""
+    times, vectors = read_wrdata(os.path.join(folder, "fullscale.txt"), FULLSCALE_VECTORS)
+    vdd = float(np.median(vectors["vdd"][times > 10e-6]))
+    vddl = float(np.median(vectors["vddl"][times > 10e-6]))
+    window_figures(times, vectors, vdd, vddl, *FULLSCALE_WINDOW_S)
+
+
+# vd let go at 60 us, then 200 us of the slow mode
+CHECK_RELEASE_S = 60e-6
+CHECK_SPAN_S = 200e-6
+CHECK_WINDOW_S = 10e-6
+
+
+def balance_check(folder):
+    """Drift of the free mean over 200 us from a preset at the predicted balance."""
+    times, vectors = read_wrdata(os.path.join(folder, "balance_check.txt"), ["tri", "fout_h", "vdd", "vd"])
+    vdd = float(np.median(vectors["vdd"][times > 10e-6]))
+    end = CHECK_RELEASE_S + CHECK_SPAN_S
+    if times[-1] < end:
+        raise MeasurementError(f"the run ends at {times[-1]:g} s, before {end:g} s")
+    edges = measure.crossings(times, vectors["fout_h"], vdd / 2, "rise")
+    edges = edges[(edges >= CHECK_RELEASE_S) & (edges <= end)]
+    centres, means = measure.period_means(times, vectors["tri"], edges)
+    start = triangle_offset(times, vectors["tri"], vectors["fout_h"], vdd, CHECK_RELEASE_S,
+                            CHECK_RELEASE_S + CHECK_WINDOW_S)
+    stop = triangle_offset(times, vectors["tri"], vectors["fout_h"], vdd, end - CHECK_WINDOW_S, end)
+    report("mean_start_mv", 1e3 * start)
+    report("mean_end_mv", 1e3 * stop)
+    report("drift_mv", 1e3 * (stop - start))
+    report("deviation_max_mv", 1e3 * float(np.max(np.abs(means - vdd / 2 - start))))
+
+
 BENCHES = {"startup": startup, "jitter": jitter, "fullscale": fullscale, "mismatch": mismatch,
            "linearity": linearity, "loop": loop, "low_input": low_input,
-           "zero_return": zero_return, "sequencing": sequencing}
+           "zero_return": zero_return, "sequencing": sequencing, "balance_check": balance_check,
+           "supply": supply}
 
 
 def main(argv):

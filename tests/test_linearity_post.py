@@ -6,7 +6,7 @@ from test_post import figures, write_wrdata
 
 
 def linearity_waveforms(frequencies):
-    times = np.arange(0, 138e-6, 2e-9)
+    times = np.arange(0, 153e-6, 2e-9)
     hz = np.full_like(times, frequencies[0])
     start = 0.0
     for (fraction, end), frequency in zip(post.LINEARITY_STEPS, frequencies):

@@ -17,21 +17,129 @@ def figures(output):
     return values
 
 
-def fullscale_waveforms(offset, duty, td, supply):
+def square_from_phase(phase):
+    """High over the first half of each cycle, with edges of a hundredth of a cycle."""
+    inside = 0.25 - np.abs((phase + 0.25) % 1.0 - 0.5)
+    return 3.3 * np.clip(0.5 + inside / 0.01, 0.0, 1.0)
+
+
+def held_levels(times, free, holds, balance, gm=90e-9):
+    """Triangle mean and held current about vdd/2: free outside the holds, and in each hold (start, end,
+    read, level) the mean at level and the current gm (balance - level) over the hold's last read seconds."""
+    mean = np.array(free, dtype=float)
+    held = np.zeros_like(times)
+    for start, end, read, level in holds:
+        settling = (times >= start) & (times < end - read)
+        reading = (times >= end - read) & (times < end)
+        # off the line while the hold settles, so that a reading in the wrong place shows
+        mean[settling] = level + 0.005
+        held[settling] = gm * (balance - level) + 0.5e-9
+        mean[reading] = level
+        held[reading] = gm * (balance - level)
+    return mean, held
+
+
+def hold_waveforms(holds, balance, gm, stop):
+    """Triangle, held current and output at 1 MHz about 1.65 V, the mean at zero outside the holds."""
+    times = np.arange(0, stop, 2e-9)
+    phase = times * 1e6 - 0.3
+    shape = np.abs(2 * (phase % 1.0) - 1) - 0.5
+    mean, held = held_levels(times, np.zeros_like(times), holds, balance, gm)
+    # the held current carries the triangle's ripple, as the meter sees it
+    held = held + 20e-9 * shape
+    return times, 1.65 + mean + 1.65 * shape, held, square_from_phase(phase)
+
+
+# first hold over 2 to 8 us, second over 8 to 24 us
+HOLD_ENDS_S = (8e-6, 24e-6)
+
+
+def balance_waveforms(first, second, balance, gm=90e-9):
+    holds = [(2e-6, HOLD_ENDS_S[0], post.HELD_READ_S, first), (HOLD_ENDS_S[0], HOLD_ENDS_S[1], 5e-6, second)]
+    return hold_waveforms(holds, balance, gm, 26e-6)
+
+
+@pytest.mark.parametrize("first, second, balance", [
+    (0.004, -0.004, 0.015), (0.004, -0.004, -0.012), (-0.003, 0.005, 0.011), (-0.003, 0.005, -0.009)])
+def test_held_balance_known(first, second, balance):
+    times, tri, held, fout_h = balance_waveforms(first, second, balance)
+    mean, gm, current = post.held_balance(times, tri, held, fout_h, 1.65, *HOLD_ENDS_S)
+    assert mean == pytest.approx(1.65 + balance, abs=2e-5)
+    assert gm == pytest.approx(90e-9, rel=1e-3)
+    assert current == pytest.approx(90e-9 * (balance - first), rel=2e-3)
+
+
+def test_held_balance_rising_current_fails():
+    times, tri, held, fout_h = balance_waveforms(0.004, -0.004, 0.015, gm=-90e-9)
+    with pytest.raises(post.MeasurementError):
+        post.held_balance(times, tri, held, fout_h, 1.65, *HOLD_ENDS_S)
+
+
+def test_held_balance_close_levels_fail():
+    times, tri, held, fout_h = balance_waveforms(0.004, 0.0055, 0.015)
+    with pytest.raises(post.MeasurementError):
+        post.held_balance(times, tri, held, fout_h, 1.65, *HOLD_ENDS_S)
+
+
+def test_held_balance_stopped_output_fails():
+    times, tri, held, fout_h = balance_waveforms(0.004, -0.004, 0.015)
+    fout_h[times > 20e-6] = 0.0
+    with pytest.raises(post.MeasurementError):
+        post.held_balance(times, tri, held, fout_h, 1.65, *HOLD_ENDS_S)
+
+
+# held over 2 to 10 us
+ESTIMATE_END_S = 10e-6
+
+
+def estimate_waveforms(level, settled):
+    return hold_waveforms([(2e-6, ESTIMATE_END_S, post.HELD_READ_S, level)], settled, 88e-9, 12e-6)
+
+
+@pytest.mark.parametrize("level, settled", [(0.004, 0.015), (0.006, -0.009), (-0.003, -0.014)])
+def test_held_estimate_known(level, settled):
+    times, tri, held, fout_h = estimate_waveforms(level, settled)
+    estimate, mean, current = post.held_estimate(times, tri, held, fout_h, 1.65, ESTIMATE_END_S)
+    assert mean == pytest.approx(1.65 + level, abs=2e-5)
+    assert current == pytest.approx(88e-9 * (settled - level), rel=2e-3)
+    assert estimate == pytest.approx(1.65 + settled, abs=2e-5)
+
+
+def test_held_estimate_stopped_output_fails():
+    times, tri, held, fout_h = estimate_waveforms(0.004, 0.015)
+    fout_h[times > 8e-6] = 0.0
+    with pytest.raises(post.MeasurementError):
+        post.held_estimate(times, tri, held, fout_h, 1.65, ESTIMATE_END_S)
+
+
+def fullscale_waveforms(offset, duty, td, supply, balance, fast=-0.005):
     period = 1e-6
-    times = np.linspace(0, 40e-6, 160001)
+    # 1 ns steps up to the end of the measured window, 4 ns through the holds
+    times = np.concatenate([np.linspace(0, 64e-6, 64001)[:-1], np.linspace(64e-6, 128e-6, 16001)])
     peak_to_peak = 1.65 / (1 - 4 * td / period)
     phase = (times / period) % 1.0
-    tri = 1.65 + offset + peak_to_peak * (np.abs(phase - 0.5) * 2 - 0.5)
-    fout = np.where(((times - 0.1e-6) / period) % 1.0 < duty, 1.2, 0.0)
+    # fast mode until done at 40 us, calibration settling until 50 us, vd held from 62 us
+    free = np.select([times < 40e-6, times < 50e-6], [fast, offset + 0.010], offset)
+    holds = [(62e-6, 92e-6, post.HELD_READ_S, offset), (92e-6, 127e-6, 5e-6, offset - 0.008)]
+    mean, held = held_levels(times, free, holds, balance)
+    tri = 1.65 + mean + peak_to_peak * (np.abs(phase - 0.5) * 2 - 0.5)
+    # duty and supply other than given outside the window, so that a window in the wrong place shows
+    inside = (times > 50e-6) & (times < 64e-6)
+    high = np.where(inside, duty, 0.5)
+    # edges of a hundredth of a period, which the edge search interpolates exactly
+    cycle = ((times - 0.1e-6) / period) % 1.0
+    distance = np.where(cycle < high, np.minimum(cycle, high - cycle), -np.minimum(cycle - high, 1 - cycle))
+    fout = 1.2 * np.clip(0.5 + distance / 0.01, 0.0, 1.0)
     fout_h = fout * 3.3 / 1.2
     flat = np.ones_like(times)
-    return times, [tri, fout_h, fout, 3.3 * flat, 1.2 * flat, 1.65 * flat, supply * flat]
+    vd = 1.7 + 0.015 * (times >= 92e-6)
+    return times, [tri, fout_h, fout, 3.3 * flat, 1.2 * flat, 1.65 * flat, np.where(inside, supply, 2 * supply),
+                   vd, held]
 
 
-@pytest.mark.parametrize("duty", [0.47, 0.53])
-def test_fullscale_known(tmp_path, monkeypatch, capsys, duty):
-    times, columns = fullscale_waveforms(0.012, duty, 3e-9, 0.4e-3)
+@pytest.mark.parametrize("duty, balance", [(0.47, 0.020), (0.53, -0.006)])
+def test_fullscale_known(tmp_path, monkeypatch, capsys, duty, balance):
+    times, columns = fullscale_waveforms(0.012, duty, 3e-9, 0.4e-3, balance)
     write_wrdata(tmp_path / "fullscale.txt", times, columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "fullscale"]) == 0
@@ -42,6 +150,87 @@ def test_fullscale_known(tmp_path, monkeypatch, capsys, duty):
     assert got["mean_offset_mv"] == pytest.approx(12.0, abs=0.2)
     assert got["td_ns"] == pytest.approx(3.0, abs=0.1)
     assert got["slope_mismatch_pct"] == pytest.approx(0.0, abs=0.2)
+    assert got["mean_fast_mv"] == pytest.approx(-5.0, abs=0.2)
+    assert got["mean_slow_mv"] == pytest.approx(1e3 * balance, abs=0.05)
+    assert got["gm_slow_ns"] == pytest.approx(90.0, rel=2e-3)
+    # vd steps 15 mV up as the mean steps 8 mV down, so its balance lies on that line
+    assert got["vd_slow_mv"] == pytest.approx(50.0 - 1.875e3 * (balance - 0.012), abs=0.1)
+
+
+@pytest.mark.parametrize("duty", [0.47, 0.53])
+def test_supply_known(tmp_path, monkeypatch, capsys, duty):
+    times, columns = fullscale_waveforms(0.012, duty, 3e-9, 0.4e-3, 0.020)
+    write_wrdata(tmp_path / "fullscale.txt", times, columns[:7])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "supply"]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["freq_mhz"] == pytest.approx(1.0, rel=1e-3)
+    assert got["duty_pct"] == pytest.approx(100 * duty, abs=0.05)
+    assert got["supply_ma"] == pytest.approx(0.4, rel=1e-3)
+    assert got["mean_offset_mv"] == pytest.approx(12.0, abs=0.2)
+    assert "mean_slow_mv" not in got
+
+
+def test_supply_with_hold_columns_fails(tmp_path, monkeypatch):
+    times, columns = fullscale_waveforms(0.012, 0.5, 3e-9, 0.4e-3, 0.020)
+    write_wrdata(tmp_path / "fullscale.txt", times, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "supply"]) == 1
+
+
+def check_waveforms(start, drift, bump=0.0, stop=262e-6):
+    """Free mean from start, drifting linearly by drift over 60 to 260 us, with a bump of bump at 150 us."""
+    times = np.arange(0, stop, 4e-9)
+    phase = times * 1e6 - 0.3
+    shape = np.abs(2 * (phase % 1.0) - 1) - 0.5
+    ramp = np.clip((times - 60e-6) / 200e-6, 0.0, 1.0)
+    mean = start + drift * ramp + bump * (np.abs(times - 150e-6) < 2e-6)
+    tri = 1.65 + mean + 1.65 * shape
+    flat = np.ones_like(times)
+    return times, [tri, square_from_phase(phase), 3.3 * flat, 1.7 * flat]
+
+
+@pytest.mark.parametrize("start, drift", [(0.009, 0.002), (0.007, -0.003)])
+def test_balance_check_known(tmp_path, monkeypatch, capsys, start, drift):
+    times, columns = check_waveforms(start, drift, bump=0.004)
+    write_wrdata(tmp_path / "balance_check.txt", times, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "balance_check"]) == 0
+    got = figures(capsys.readouterr().out)
+    # the 10 us windows sit on the drift's first and last 5%
+    assert got["mean_start_mv"] == pytest.approx(1e3 * (start + 0.025 * drift), abs=0.05)
+    assert got["mean_end_mv"] == pytest.approx(1e3 * (start + 0.975 * drift), abs=0.05)
+    assert got["drift_mv"] == pytest.approx(1e3 * 0.95 * drift, abs=0.05)
+    # the larger of the bump, on a drift 42.5% of the way from the start window, and the end
+    deviation = max(abs(0.004 + 0.425 * drift), abs(0.95 * drift))
+    assert got["deviation_max_mv"] == pytest.approx(1e3 * deviation, abs=0.1)
+
+
+def test_balance_check_short_run_fails(tmp_path, monkeypatch):
+    times, columns = check_waveforms(0.009, 0.002, stop=200e-6)
+    write_wrdata(tmp_path / "balance_check.txt", times, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "balance_check"]) == 1
+
+
+def test_balance_check_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "balance_check"]) == 1
+
+
+def test_fullscale_rising_current_fails(tmp_path, monkeypatch):
+    times, columns = fullscale_waveforms(0.012, 0.5, 3e-9, 0.4e-3, 0.020)
+    columns[-1] = -columns[-1]
+    write_wrdata(tmp_path / "fullscale.txt", times, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "fullscale"]) == 1
+
+
+def test_fullscale_without_hold_fails(tmp_path, monkeypatch):
+    times, columns = fullscale_waveforms(0.012, 0.5, 3e-9, 0.4e-3, 0.020)
+    write_wrdata(tmp_path / "fullscale.txt", times, columns[:-2])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "fullscale"]) == 1
 
 
 def test_fullscale_missing_file_fails(tmp_path, monkeypatch):
@@ -90,12 +279,6 @@ def test_jitter_missing_sweep_fails(tmp_path, monkeypatch):
 
 
 LOW_INPUT_FRACTIONS = [step[0] for step in post.LOW_INPUT_STEPS]
-
-
-def square_from_phase(phase):
-    """High over the first half of each cycle, with edges of a hundredth of a cycle."""
-    inside = 0.25 - np.abs((phase + 0.25) % 1.0 - 0.5)
-    return 3.3 * np.clip(0.5 + inside / 0.01, 0.0, 1.0)
 
 
 def low_input_waveforms(bends, ripple):
@@ -179,7 +362,7 @@ def zero_return_waveforms(delay, error, high, low, before=500e3):
 
 
 def write_settled(path, frequency=500e3):
-    times = np.arange(0, 62e-6, 5e-9)
+    times = np.arange(0, 65e-6, 5e-9)
     write_wrdata(path / "zero_return_settled.txt", times, [square_from_phase(times * frequency), 3.3 * np.ones_like(times)])
 
 
@@ -237,22 +420,14 @@ def test_zero_return_garbled_file_fails(tmp_path, monkeypatch):
     assert post.main(["post", "zero_return"]) == 1
 
 
-def mismatch_waveforms(fast, slow, fast_shift, slow_shift, gm=2.6e-6):
-    """Fast window: the mean settles exponentially onto fast, with vd's slope set by gm.
-    Slow window: the mean sits at slow, and vd's slope implies slow_shift more at the slow gm."""
-    times = np.arange(0, 60e-6, 2e-9)
-    phase = times * 1e6
-    shape = np.abs(2 * ((phase + 0.25) % 1.0) - 1) - 0.5
-    settle = 8e-6
-    # fast_shift is the distance still to go at 30 us, the middle of the fast window
-    amplitude = -fast_shift * np.exp(30e-6 / settle)
-    fast_mean = fast + amplitude * np.exp(-times / settle)
-    centre = np.where(times < 40e-6, fast_mean, slow)
-    tri = 1.65 + centre + 1.65 * shape
-    fast_vd = gm * amplitude * settle / post.C2_F * np.exp(-times / settle)
-    slow_slope = slow_shift * post.SLOW_GM_S / post.C2_F
-    vd = 1.7 + np.where(times < 40e-6, fast_vd, fast_vd[times < 40e-6][-1] + slow_slope * (times - 40e-6))
-    return times, [tri, square_from_phase(phase), vd, 3.3 * np.ones_like(times)]
+def mismatch_waveforms(level, settled):
+    """vd held from the start until 60 us, the mean at level and the current 88 nS (settled - level)."""
+    times = np.arange(0, 63e-6, 2e-9)
+    phase = times * 1e6 - 0.3
+    shape = np.abs(2 * (phase % 1.0) - 1) - 0.5
+    mean, held = held_levels(times, np.zeros_like(times), [(0.0, 60e-6, post.HELD_READ_S, level)], settled, 88e-9)
+    held = held + 20e-9 * shape
+    return times, [1.65 + mean + 1.65 * shape, square_from_phase(phase), 3.3 * np.ones_like(times), held]
 
 
 def run_mismatch(tmp_path, monkeypatch, capsys, *arguments):
@@ -263,16 +438,28 @@ def run_mismatch(tmp_path, monkeypatch, capsys, *arguments):
     return figures(capsys.readouterr().out)
 
 
-@pytest.mark.parametrize("fast, slow, fast_shift, slow_shift, worst", [
-    (0.003, -0.004, 0.002, -0.008, -0.012),
-    (-0.009, 0.004, -0.003, 0.002, -0.012),
-    (0.002, 0.001, 0.004, 0.001, 0.006)])
-def test_mismatch_both_modes(tmp_path, monkeypatch, capsys, fast, slow, fast_shift, slow_shift, worst):
-    got = run_mismatch(tmp_path, monkeypatch, capsys, fast + fast_shift, slow, fast_shift, slow_shift)
-    assert got["mean_fast_mv"] == pytest.approx(1e3 * (fast + fast_shift), abs=0.1)
-    assert got["gm_fast_us"] == pytest.approx(2.6, rel=0.02)
-    assert got["mean_slow_mv"] == pytest.approx(1e3 * (slow + slow_shift), abs=0.1)
-    assert got["mean_offset_mv"] == pytest.approx(1e3 * worst, abs=0.1)
+@pytest.mark.parametrize("level, settled", [(0.002, -0.004), (-0.007, 0.007), (0.010, 0.001)])
+def test_mismatch_known(tmp_path, monkeypatch, capsys, level, settled):
+    got = run_mismatch(tmp_path, monkeypatch, capsys, level, settled)
+    assert got["mean_held_mv"] == pytest.approx(1e3 * level, abs=0.02)
+    assert got["current_held_pa"] == pytest.approx(1e12 * 88e-9 * (settled - level), rel=2e-3)
+    assert got["mean_offset_mv"] == pytest.approx(1e3 * settled, abs=0.05)
+
+
+def test_mismatch_with_vd_fails(tmp_path, monkeypatch):
+    # the earlier layout, with vd between fout_h and vdd
+    times, columns = mismatch_waveforms(0.002, -0.004)
+    columns.insert(2, 1.7 * np.ones_like(times))
+    write_wrdata(tmp_path / "mismatch.txt", times, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "mismatch"]) == 1
+
+
+def test_mismatch_without_hold_fails(tmp_path, monkeypatch):
+    times, columns = mismatch_waveforms(0.002, -0.004)
+    write_wrdata(tmp_path / "mismatch.txt", times, columns[:-1])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "mismatch"]) == 1
 
 
 def test_mismatch_missing_file_fails(tmp_path, monkeypatch):
@@ -287,8 +474,8 @@ def test_mismatch_garbled_file_fails(tmp_path, monkeypatch):
 
 
 def test_mismatch_stopped_output_fails(tmp_path, monkeypatch):
-    times, columns = mismatch_waveforms(0.0, 0.0, 0.0, 0.0)
-    columns[1][times > 45e-6] = 0.0
+    times, columns = mismatch_waveforms(0.002, -0.004)
+    columns[1][times > 58e-6] = 0.0
     write_wrdata(tmp_path / "mismatch.txt", times, columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "mismatch"]) == 1
@@ -306,21 +493,24 @@ def test_zero_return_reference_from_settled_run(tmp_path, monkeypatch, capsys):
     assert got["freq_error_pct"] == pytest.approx(0.0, abs=0.01)
 
 
-def sequencing_waveforms(mean_step, tau, done_at):
-    times = np.arange(0, 105e-6, 5e-9)
+def sequencing_waveforms(mean_step, tau, done_at, balance=0.012, level=-0.010):
+    times = np.arange(0, 130e-6, 5e-9)
     running = times >= 11e-6
-    hz = np.where(times < 92e-6, 1e6, 0.5e6) * running
-    phase = np.concatenate(([0.0], np.cumsum(np.diff(times) * hz[1:])))
+    hz = np.where(times < 117e-6, 1e6, 0.5e6) * running
+    # rising edges 0.3 us clear of whole microseconds, where the windows start and end
+    phase = np.concatenate(([0.0], np.cumsum(np.diff(times) * hz[1:]))) - 0.3
     cycle = phase % 1.0
-    mean = 1.65 + mean_step * np.exp(-(times - 11e-6) / tau) * running
-    tri = np.where(running, mean + 1.65 * (np.abs(cycle - 0.5) * 2 - 0.5), 0.0)
+    free = mean_step * np.exp(-(times - 11e-6) / tau) * running
+    mean, held = held_levels(times, free, [(92e-6, 117e-6, post.HELD_READ_S, level)], balance, 88e-9)
+    tri = np.where(running, 1.65 + mean + 1.65 * (np.abs(cycle - 0.5) * 2 - 0.5), 0.0)
     # steep sine edges, so the edge search interpolates them to well under a sample
     fout = 1.2 * np.clip(0.5 + 20 * np.sin(2 * np.pi * phase), 0, 1) * running
     flat = np.ones_like(times)
     done = np.where(times > done_at, 1.2, 0.0)
     code = [1.2 * flat if (14 >> bit) & 1 else 0 * flat for bit in range(5)]
     vdd = 3.3 * np.clip((times - 10e-6) / 1e-6, 0, 1)
-    return times, [tri, fout * 3.3 / 1.2, fout, done, *code, vdd, 1.2 * flat, 1.3 * flat, 0 * flat]
+    vd = 1.7 + 0.010 * ((times >= 92e-6) & (times < 117e-6))
+    return times, [tri, fout * 3.3 / 1.2, fout, done, *code, vdd, 1.2 * flat, 1.3 * flat, 0 * flat, vd, held]
 
 
 @pytest.mark.parametrize("mean_step", [-0.1, 0.1])
@@ -331,8 +521,11 @@ def test_sequencing_known(tmp_path, monkeypatch, capsys, mean_step):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "sequencing"]) == 0
     got = figures(capsys.readouterr().out)
-    # the mean leaves 20 mV at 11 us + tau ln 5, and is read on the next whole period
-    assert got["mean_settle_us"] == pytest.approx(9 + tau * np.log(5) * 1e6, abs=1.0)
+    # within 20 mV of the held estimate, 12 mV above the free run's end, and read on the next whole period
+    crossing = 9e-6 + tau * np.log(abs(mean_step) / (0.020 + np.sign(mean_step) * 0.012))
+    assert got["mean_settle_us"] == pytest.approx(1e6 * crossing + 0.5, abs=0.6)
+    assert got["mean_final_mv"] == pytest.approx(12.0, abs=0.05)
+    assert got["current_held_pa"] == pytest.approx(1e12 * 88e-9 * 0.022, rel=2e-3)
     assert got["done_us"] == pytest.approx(69.1, abs=0.01)
     assert got["fs_freq_mhz"] == pytest.approx(1.0, rel=1e-3)
     assert got["mid_error_pct"] == pytest.approx(0.0, abs=0.1)

@@ -2,30 +2,36 @@ import numpy as np
 import pytest
 
 from fenrampvfc import post
-from test_post import figures, write_wrdata
+from test_post import figures, held_levels, square_from_phase, write_wrdata
 
 
-def startup_waveforms(done_at, full_hz, mid_hz, td, code=14):
-    times = np.arange(0, 105e-6, 2e-9)
+def startup_waveforms(done_at, full_hz, mid_hz, td, step=0.1, balance=0.015, level=-0.012, code=14):
+    times = np.arange(0, 130e-6, 2e-9)
     vdd, vddl = 3.3, 1.2
-    hz = np.where(times < 92e-6, full_hz, mid_hz)
-    phase = np.cumsum(hz) * 2e-9 % 1.0
+    hz = np.where(times < 117e-6, full_hz, mid_hz)
+    # rising edges clear of whole microseconds, where the windows start and end
+    phase = np.cumsum(hz) * 2e-9 - 0.3
     period = 1 / hz
     amplitude = (vdd / 2) / (1 - 4 * td / period)
-    offset = 0.1 * np.exp(-np.clip(times - 2e-6, 0, None) / 5e-6)
-    tri = vdd / 2 + offset + amplitude * (np.abs(phase - 0.5) * 2 - 0.5)
-    fout = np.where(phase < 0.5, vddl, 0.0)
+    # the mean settles from step after EN onto vdd/2, then vd is held from 92 us to 117 us
+    free = step * np.exp(-np.clip(times - 2e-6, 0, None) / 5e-6)
+    mean, held = held_levels(times, free, [(92e-6, 117e-6, post.HELD_READ_S, level)], balance, 88e-9)
+    tri = vdd / 2 + mean + amplitude * (np.abs(phase % 1.0 - 0.5) * 2 - 0.5)
+    fout_h = square_from_phase(phase)
+    fout = fout_h * vddl / vdd
     flat = np.ones_like(times)
     done = np.where(times > done_at, vddl, 0.0)
     bits = [vddl * ((code >> bit) & 1) * flat for bit in range(5)]
-    columns = [tri, fout * vdd / vddl, fout, done] + bits + [vdd * flat, vddl * flat, 1.3 * flat,
-                                                             fout * vdd / vddl, vdd * flat, 0 * flat, 0 * flat]
+    vd = 1.7 + 0.010 * ((times >= 92e-6) & (times < 117e-6))
+    columns = [tri, fout_h, fout, done] + bits + [vdd * flat, vddl * flat, 1.3 * flat,
+                                                  fout_h, vdd * flat, 0 * flat, 0 * flat, vd, held]
     return times, columns
 
 
-@pytest.mark.parametrize("full_hz, mid_hz", [(1.0e6, 0.5e6), (0.99e6, 0.51e6)])
-def test_startup_known(tmp_path, monkeypatch, capsys, full_hz, mid_hz):
-    times, columns = startup_waveforms(64.5e-6, full_hz, mid_hz, 5e-9)
+@pytest.mark.parametrize("full_hz, mid_hz, step, balance, level", [
+    (1.0e6, 0.5e6, 0.1, 0.015, -0.012), (0.99e6, 0.51e6, 0.1, -0.015, 0.010), (1.0e6, 0.5e6, -0.1, 0.012, -0.012)])
+def test_startup_known(tmp_path, monkeypatch, capsys, full_hz, mid_hz, step, balance, level):
+    times, columns = startup_waveforms(64.5e-6, full_hz, mid_hz, 5e-9, step, balance, level)
     write_wrdata(tmp_path / "startup.txt", times, columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "startup"]) == 0
@@ -34,7 +40,11 @@ def test_startup_known(tmp_path, monkeypatch, capsys, full_hz, mid_hz):
     assert got["fs_freq_mhz"] == pytest.approx(full_hz / 1e6, rel=1e-3)
     assert got["mid_error_pct"] == pytest.approx(100 * (mid_hz - 0.5e6) / 1e6, abs=0.05)
     assert got["td_ns"] == pytest.approx(5.0, abs=0.2)
-    assert got["mean_settle_us"] == pytest.approx(8.05, abs=1.1)
+    assert got["mean_final_mv"] == pytest.approx(1e3 * balance, abs=0.05)
+    assert got["current_held_pa"] == pytest.approx(1e12 * 88e-9 * (balance - level), rel=2e-3)
+    # within 20 mV of the held estimate, not of the free run's end, and read on the next whole period
+    crossing = 5e-6 * np.log(abs(step) / (0.020 + np.sign(step) * balance))
+    assert got["mean_settle_us"] == pytest.approx(1e6 * crossing + 0.5, abs=0.6)
     assert got["trim_code"] == 14
 
 
@@ -46,5 +56,28 @@ def test_startup_without_done_fails(tmp_path, monkeypatch):
 
 
 def test_startup_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "startup"]) == 1
+
+
+def test_startup_without_hold_fails(tmp_path, monkeypatch):
+    times, columns = startup_waveforms(64.5e-6, 1e6, 0.5e6, 5e-9)
+    write_wrdata(tmp_path / "startup.txt", times, columns[:-2])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "startup"]) == 1
+
+
+def test_startup_garbled_held_current_fails(tmp_path, monkeypatch):
+    times, columns = startup_waveforms(64.5e-6, 1e6, 0.5e6, 5e-9)
+    columns[-1][(times > 115e-6) & (times < 116e-6)] = np.nan
+    write_wrdata(tmp_path / "startup.txt", times, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "startup"]) == 1
+
+
+def test_startup_stopped_in_hold_fails(tmp_path, monkeypatch):
+    times, columns = startup_waveforms(64.5e-6, 1e6, 0.5e6, 5e-9)
+    columns[1][times > 115e-6] = 0.0
+    write_wrdata(tmp_path / "startup.txt", times, columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "startup"]) == 1

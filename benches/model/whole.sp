@@ -10,7 +10,7 @@ model bench: whole circuit at a fixed code, full scale then half scale
 Vin vin_source vmid_source pwl(0 0 1u {fraction*vdd/4})
 Rin vin_source vin 1k
 
-* done once the fast loop has settled from its preset
+* done at 10 us, before the fast loop has settled, in the schedule that the model runs too, so that both are compared in the same state
 Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code=$CODE finish=$DONE_TIME
 Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
 Xload fout_load fout vddl 0 sg13g2_buf_1
