@@ -64,13 +64,15 @@ Every run is one ``signoff sim`` call with its own output folder:
 Results
 -------
 
+The benches have changed since these runs: the fixed-code benches raise DONE at 40 us, search the code inside their own transient, and the fullscale and startup benches hold VD for the slow mode's balance (see the note on the slow mode's balance). The crossings were not run again on them.
+
 Every figure below comes from the run above with BENCH from the first column and CORNER from the column heading, on the circuit of commit 56f46fa (KLU, VE's trunk moved away from SW), written into the table by ``python3 -m fenrampvfc.crossings build/crossings COMMIT doc/crossings_table.rst``. The loop at ss_bcs_cold was run again on commit a64e4ed, after the mode flip-flop's fix, because it stopped there before (see the note on the mode flip-flop). The source column gives what was simulated for the cells under test: the extracted core is the drawn ``vfc_oscillator`` from its extracted netlist, with the schematics of the cells around it.
 
 .. include:: crossings_table.rst
 
 Every row of the specification that these benches print holds at every crossing: opamp_stability, duty_cycle, jitter, loop_stability and, on the drawn core alone, fs_frequency_calibrated. Of the project's own rows, the VE ripple at 1% and the return from zero input hold at every crossing, but the eight-point INL from 1% misses its 0.5 %FS at ff_hot (0.69), ss_bcs_hot (0.51) and ff_wcs_cold (0.53). In each of them a single point stands out, 50% at ff_hot (508.75 kHz against 500.1 on the line through full scale) and at ss_bcs_hot, 75% at ff_wcs_cold. The cause is not found, and the miss is listed as low_input_crossing. The inl row's own figure, over 10 to 100%, was not computed from these runs.
 
-The two ramp slopes still differ by 2.3 to 4.2% against the ramp budget of 2%, as at the locked corners (listed as slope_match). The loop delay stays within 7 ns at every crossing, down to 0.8 ns at ff_wcs_cold, where the phase lead across R5 outruns the delay of the fast devices. The triangle mean after DONE reads -30.8 mV at ff_wcs_cold in the fullscale testbench, beyond the -20.9 mV of the locked corners (listed as slow_mode_mean), and the thresholds' margin to the op-amp's swing after 200 us at zero input falls to 8 mV at ss_bcs_cold.
+The two ramp slopes still differ by 2.3 to 4.2% against the ramp budget of 2%, as at the locked corners (listed as slope_match). The loop delay stays within 7 ns at every crossing, down to 0.8 ns at ff_wcs_cold, where the phase lead across R5 outruns the delay of the fast devices. The triangle mean after DONE reads -30.8 mV at ff_wcs_cold in the fullscale testbench, beyond the -20.9 mV of the locked corners, with DONE raised at 20 us while the fast loop was still settling, and the thresholds' margin to the op-amp's swing after 200 us at zero input falls to 8 mV at ss_bcs_cold.
 
 The fast passives set the calibrated code, whatever the devices: codes 25 to 28 with bcs passives, and 6 at ff_wcs_cold. ss_bcs_cold leaves three codes above its calibrated code.
 
@@ -113,3 +115,35 @@ The sequencing testbench (``benches/sequencing.sp``) runs the whole circuit with
      -
 
 These figures are from the circuit of commit 56f46fa. The same run on the circuit of commit 39a80b9 read DONE at 66.6 us and the mean settled at 66.0 us after EN as well, with 0.9986 MHz at full scale. An earlier run on the circuit of commit b3bce69 (preset only while EN is low, before the slow mode) read DONE at 67.5 us and the mean settled at 77.0 us after EN, 3 us inside the limit, because VE rose to 2.21 V when VDD arrived and the mean started 270 mV low (see the note on enable before supply).
+
+Slow-mode balance
+-----------------
+
+The fullscale bench finds the slow mode's settled mean from VD held at two levels (see the note on the slow mode's balance). The balance check (``benches/balance_check.sp``) holds VD at the level that the fullscale bench predicts for the balance until 60 us, while the slow path settles from power-up, then lets it go and runs 200 us of the slow mode, about one time constant of the slow loop. A preset 1 mV off the balance would drift by about 0.5 mV over that time. It was run once at tt and once at ss_cold, at the code and VD level from single fullscale runs at those corners on the circuit of commit a3a650a (extracted core, outside CI):
+
+.. code-block:: text
+
+   signoff sim benches/crossings.toml balance_check --corner tt --at code=15 --at vd_offset=0.101481
+   signoff sim benches/crossings.toml balance_check --corner ss_cold --at code=5 --at vd_offset=0.149621
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Predicted balance
+     - Mean, first 10 us
+     - Mean, last 10 us
+     - Largest period mean off the first
+   * - tt
+     - 8.71 mV
+     - 8.87 mV
+     - 8.73 mV
+     - 0.13 mV
+   * - ss_cold
+     - 6.66 mV
+     - 6.72 mV
+     - 6.63 mV
+     - 0.10 mV
+
+The mean stayed within 0.2 mV of the predicted balance over the 200 us at both corners.

@@ -373,7 +373,7 @@ def balance_check(folder):
     times, vectors = read_wrdata(os.path.join(folder, "balance_check.txt"), ["tri", "fout_h", "vdd", "vd"])
     vdd = float(np.median(vectors["vdd"][times > 10e-6]))
     end = CHECK_RELEASE_S + CHECK_SPAN_S
-    if times[-1] < end:
+    if times[-1] < end - 1e-9:
         raise MeasurementError(f"the run ends at {times[-1]:g} s, before {end:g} s")
     edges = measure.crossings(times, vectors["fout_h"], vdd / 2, "rise")
     edges = edges[(edges >= CHECK_RELEASE_S) & (edges <= end)]

@@ -1,0 +1,31 @@
+CI run time
+===========
+
+The CI run of commit f1efd57 took 59 minutes against an aim of 30, and that of commit aca7c5b 51 minutes. Summed over the corners, mismatch took 5,739 CPU seconds (30 samples of 60 us), jitter 2,330, startup 2,029, linearity 1,790, zero_return 1,512, low_input 1,482, fullscale 1,338 and loop 1,022, and the signoff spec phase 2,498 s of wall time. Every cost below is counted in Newton iterations from ``rusage all`` on a single run at tt, because wall times on a shared machine move with its load.
+
+Where the time goes
+-------------------
+
+A full-scale run at a fixed code costs about 2,700 Newton iterations a microsecond. Of the accepted time points in a 60 us run at tt, 27% sat at the 5 ns step limit and covered 52 us, and the rest clustered within 1 ns of each edge of the Schmitt trigger's output, about 150 points an edge, many of them 1 to 10 ps long. The kit buffer that loads FOUT accounts for 4% of the iterations (20 us copy with the buffer replaced by 5 fF). The search for the corner's code, four separate transients of 12.5 us each, simulated 50 us in every fixed-code bench, more than the 40 us of the fullscale bench's own run.
+
+Kept
+----
+
+- The code search runs inside each deck's own transient (benches/code_search.inc): the drive's code sources are altered at a pause after each trial, so that codes 0, 31, the interpolated code and its neighbour follow one another from about 5 to 30 us, while the fast loop settles from its preset. The fullscale deck's own run at tt took 106,267 iterations for 40 us after a separate search, and the whole deck with the search inside took 164,840 for 60 us, before the balance was added. linearity, low_input, zero_return, jitter and oscillator_drawn take the same search.
+- The jitter deck's search runs with KLU, and Sparse is taken only for the two noise analyses, by an option set after the deck's last reset. At ss_cold the noise analyses took 15 s.
+- The loop bench steps VMID at 100 us and ends at 250 us, in place of 150 and 400 us. The fast loop has settled well before 100 us, and its response to the step within about 60 us. Phase margin 75.2 deg at tt and 74.2 deg at ss_cold, against 75.2 and 74.4 deg in the CI run of commit f1efd57.
+- The mismatch deck runs with reltol 2e-4 and a 10 ns step limit: 123,645 iterations against 160,253 for the nominal run, and mean_offset_mv 9.81 against 9.52 mV. Its 30 samples ran through in the CI run of commit a3a650a.
+
+Tried and not kept
+------------------
+
+- trtol 7 in place of 2 cut a 20 us fixed-code copy from 52,777 to 28,758 iterations, but the fullscale deck stopped with a time step too small in its first code trial at tt (9.4 us), ss_cold (15.7 us) and sf_cold (9.5 us).
+- A step limit of 10 ns or 20 ns in the fullscale deck cut 7% of its iterations (152,866 and 152,581 against 164,840), with td within 0.6% and the mean within 0.05 mV. It was left at 5 ns outside the mismatch deck, where the figures are edge times.
+- An initial condition of VDD/2 on the slow path's input filter, to shorten the mismatch sample's settling, left the held current 5 nA off until 42 us, worse than the filter's own charging from 0 V. The filter's node held at VMID + 10 mV through 10 kOhm until 10 us did the same, the current 5.3 nA off until 32 us.
+- reltol 2e-4 in the fixed-code decks, as the startup and mismatch decks have it, cut the fullscale deck at tt from 343,280 to 290,290 iterations, with freq_mhz within 0.004%, td within 0.4% and the slow mode's balance within 0.01 mV. With a 20 ns step limit as well, the loop deck stopped with a time step too small at 95.4 us at ss_cold, so neither went in. The 20 ns limit alone read 74.214 deg at ss_cold against 74.222 deg, with 21% fewer iterations, but was not run at the other corners.
+- Holding VD from DONE on, at its fast-mode value, leaves out the mean's step at the change of mode, and the slow path then settles within 20 us of DONE instead of 45 to 50, which would end the fullscale deck near 97 us instead of 127. The full-scale window would then lie inside the hold, and was kept free of it.
+
+Added
+-----
+
+The slow mode's balance costs run time of its own (see the note on the slow mode's balance): the fullscale deck holds VD for 65 us after its window and ends at 127 us, 343,280 iterations at tt, and the startup deck holds it for 25 us and ends at 130 us, 400,196 iterations at tt. The slow path takes 40 to 50 us to settle after DONE or a step, which sets those holds.
