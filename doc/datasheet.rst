@@ -75,7 +75,7 @@ Calibration
    While EN is low the logic is held in reset, SEL selects VFS and C2 is preset. After EN rises the logic waits 4 us, then counts CLK cycles over eight FOUT periods at each trial code: a binary search over the five bits, starting at code 16, followed by one step to the neighbouring code. The code whose count lies nearest 256 is held, SEL switches the integrator to VIN and DONE is asserted. DONE is asserted well inside the 80 us limit at every corner (calibration_time below). A stopped oscillator reads as the slowest count, so its code is treated as too high.
 
 After DONE
-   CLK may stop once DONE is high. At the first rising edge of the oscillator's switch signal after DONE the compensation loop changes to its slow mode, whose OTA current is two hundred times smaller, so that the loop follows supply and temperature without bending the transfer at low input. A hold keeps the thresholds within the op-amp's swing while the input stays at zero, so that the oscillator restarts within about 1 us of the input's return.
+   CLK may stop once DONE is high. At the first rising edge of the oscillator's switch signal after DONE the compensation loop changes to its slow mode, whose OTA current is two hundred times smaller, so that the loop follows supply and temperature without bending the transfer at low input. At the change the triangle's mean steps down by 3 to 10 mV, then settles to the slow mode's balance over a few hundred microseconds, always within 14 mV of it. A hold keeps the thresholds within the op-amp's swing while the input stays at zero, so that the oscillator restarts within about 1 us of the input's return.
 
 Recalibration
    The trim is not run again after DONE. The frequency then drifts with temperature, mainly through the resistors' temperature coefficient (see below), so the application should pulse EN low when the temperature has moved by more than its error budget allows.
@@ -83,7 +83,7 @@ Recalibration
 Characteristics
 ---------------
 
-The table gives every row of the specification and of the project's own configuration, with its limit and its figure at each corner. Corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C, fast passives) and sf_cold (3.0 V, -40 C, typical passives); the ss corners take the slow passives. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted layout. The compensation loop, bias and level shifters are not drawn and are simulated from their schematics with estimated wire loads. An empty cell is a corner that the row is not judged at. The figures come from ``.ci/run`` on a clean clone of commit f1efd57, which met every row and ended SIGNOFF PASS.
+The table gives every row of the specification and of the project's own configuration, with its limit and its figure at each corner. Corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C, fast passives) and sf_cold (3.0 V, -40 C, typical passives); the ss corners take the slow passives. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted layout. The compensation loop, bias and level shifters are not drawn and are simulated from their schematics with estimated wire loads. An empty cell is a corner that the row is not judged at. The figures come from ``.ci/run`` on a clean clone of commit 81da5ce, which met every row and ended SIGNOFF PASS. The triangle's mean is judged where the slow mode settles: mean_settling against the slow mode's balance at the corner, and the mismatch row at each sample's balance, both found with VD held by the testbench.
 
 .. include:: datasheet_rows.rst
 
@@ -115,3 +115,4 @@ Not simulated
 - Noise is an estimate from ``.noise`` of the held integrator and node X, since ngspice's devices are silent in transient.
 - The crossings of the specification's ranges that the corners above leave out were run once each outside CI; their results are in the crossings note.
 - The second full-scale range selected by a pin is not built.
+- The startup and mismatch testbenches find the slow mode's balance from one held level over the slow path's transconductance of 88 nS, which the fullscale testbench measures at 69 to 101 nS over the corners, so their balance is an estimate within about 2 mV. The fullscale testbench measures it from two held levels.

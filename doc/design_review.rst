@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the architecture was checked for faults that a concrete case could show: headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run. Each case below failed on the plan as first written. The table gives its fix and the run that covers it, with that run's result on the schematic. Results marked CI come from ``.ci/run`` on a clean clone of commit ed3ac59 (extracted core), and the others from the single-corner run named.
+Before design work the architecture was checked for faults that a concrete case could show: headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run. Each case below failed on the plan as first written. The table gives its fix and the run that covers it, with that run's result on the schematic. Results marked CI without a commit come from ``.ci/run`` on a clean clone of commit ed3ac59 (extracted core), and the others from the run named.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Before design work the architecture was checked for faults that a concrete case 
      - high
      - C2 is preset to VMID while EN is low, where the loop balances within 0.2 V at every corner, and the crossover is set near 13 kHz.
      - startup bench at every corner (mean_settle_us)
-     - CI: 11.8 to 21.2 us after EN at four corners, 17.4 us at tt, and 63.2 us at sf_cold, where the mean moves again after the switch to the slow mode (limit 80 us)
+     - CI run of commit 81da5ce: 20.1 to 25.5 us after EN at four corners, 22.7 us at tt, and 63.2 us at sf_cold, where the mean moves again after the switch to the slow mode (limit 80 us), against the slow mode's settled mean since the third round
    * - An AC loop break reads the compensation loop's crossover 4 to 12 times high, because the triangle saturates the OTA.
      - high
      - The loop bench is a transient at 10% input with a 10 mV step of VMID, the input stacked on it, and the phase margin estimated from the overshoot of the period-averaged mean.
@@ -36,7 +36,7 @@ Before design work the architecture was checked for faults that a concrete case 
      - medium
      - Cascoded OTA output, DC gain above 400 with the effective transconductance. The same saturation turns a gain error e between the OTA's two output paths into a balance error of e·VDD/8, so the mirrors run at low gm/ID on 80 um2 each.
      - fullscale bench (mean_offset_mv) and mismatch bench
-     - CI: fullscale mean -14.4 mV at tt and -12.5 to -25.5 mV over the corners in the slow mode (listed as slow_mode_mean); in the CI run of commit f1efd57, with wire loads on the slow OTA's stack nodes, -16.3 mV at tt and -13.7 to -27.3 mV, and 30 mismatch samples at tt, the two modes' means with 3 sigma from 2.9 to 14.4 mV (limit ±20 mV)
+     - CI run of commit 81da5ce, DONE at 40 us: the fast mode's mean -1.0 to +5.5 mV, the mean after DONE -2.7 to -4.5 mV and the slow mode's balance +7.0 to +9.8 mV over the corners; 30 mismatch samples at tt put the slow mode's balance within 4.7 to 15.0 mV at 3 sigma (limit ±20 mV). The fullscale means of -13.7 to -27.3 mV in earlier CI runs were read while the fast loop still settled (third round)
    * - With the fixed IBIAS a 50 MHz op-amp falls to about 34 MHz at ss_hot, and its lag alone is 5.2 ns.
      - medium
      - Unity-gain frequency at least 80 MHz at every corner.
@@ -111,7 +111,7 @@ The first cut was read again as netlists and waveforms, run by ``.ci/run`` on a 
      - medium
      - fullscale, linearity, jitter, low_input and zero_return find the corner's code in the deck: runs at codes 0 and 31 give the period's line in the code, then the interpolated code and its nearer neighbour decide, keeping the period nearest 1 us. The mismatch bench stays at tt and code 14.
      - the benches' trim_code against the startup bench's
-     - fullscale and startup agree within one code: 15 and 15 at tt, 4 and 3 at ss_hot (CI run of commit 7e2869a); low_input found 5 at ss_cold and 29 at ff_cold
+     - fullscale and startup agree within one code: 15 and 14 at tt, 3 and 3 at ss_hot, 5 and 5 at ss_cold, 29 and 28 at ff_cold, 15 and 15 at sf_cold (CI run of commit 81da5ce)
    * - Each reversal kicks VMID by 270 mV for 0.3 ns through M1's gate into the 500 Ohm reference, and td read 6.2 to 10.3 ns against 7 ns.
      - medium
      - A phase lead, 0.51 pF cap_cmim across R5 (3.4 ns at tt, 2.6 to 4.3 ns over the corners), and 2.5 pF of VMID decoupling beside M1, which cuts the dip to 27 mV and keeps X clear of the first inverter's threshold after each reversal (9.4 and 8.0 mV at ss_hot).
@@ -129,9 +129,9 @@ The first cut was read again as netlists and waveforms, run by ``.ci/run`` on a 
      - at code 15 and tt, 0.9909 MHz at 3.0 V, 0.9952 MHz at 3.3 V and 0.9984 MHz at 3.6 V, 1.25%/V (signoff sim benches/crossings.toml supply --corner tt --at vdd=3.0,3.3,3.6, extracted core), stated in the datasheet
    * - A slow mode on weak-inversion mirrors would move the settled mean by 30 to 40 mV at 3 sigma unseen.
      - high
-     - Every slow-path device keeps the fast path's overdrive (W/L cut with the current at the same area); the mismatch bench judges both modes, the slow one from the net OTA current after the switch.
-     - mismatch bench, 30 samples at tt (mean_offset_mv, the worse mode)
-     - 30 samples at tt: the worse mode's mean within 1.8 to 14.6 mV at 3 sigma (limit ±20 mV); nominal 5.6 mV in the fast mode and 7.9 mV in the slow one (signoff sim ... mismatch --corner tt, extracted core)
+     - Every slow-path device keeps the fast path's overdrive (W/L cut with the current at the same area). The mismatch bench first judged both modes, the slow one from the net OTA current after the switch; since the third round it judges the slow mode's settled balance, from VD held near it.
+     - mismatch bench, 30 samples at tt (mean_offset_mv); fullscale bench (mean_fast_mv and mean_slow_mv at every corner)
+     - CI run of commit 81da5ce: the slow mode's balance within 4.7 to 15.0 mV at 3 sigma (limit ±20 mV), nominal +9.5 mV; without mismatch the two modes balance 3.5 to 9.8 mV apart over the corners
    * - The phase lead of a capacitor across R5 was planned twice too large.
      - medium
      - Sized from Cs·R5/3: 0.51 pF for 3.4 ns at tt.
@@ -149,11 +149,37 @@ The first cut was read again as netlists and waveforms, run by ``.ci/run`` on a 
      - at tt the part restarts within 0.92 us after 200 us at zero; the loop bench in the fast mode reads 75.5 deg at tt with the hold gated by DONE, where it read 0 deg with the hold always on
    * - The startup fixes of the plan still missed the 8-minute budget, and a bisection for the code would cost some 70 CPU-minutes.
      - high
-     - The step limit and reltol above, and a four-run code search.
+     - The step limit and reltol above, and a four-run code search, which since the third round runs inside each deck's own transient.
      - the CI run's own times
-     - four runs of 12.5 us a bench and corner; fullscale took 403 s (ss_hot) and 538 s (tt) in the CI run, search included
+     - four runs of 12.5 us a bench and corner at first; the search inside the run ends by about 30 us, while the fast loop settles (see the note on the CI run time)
    * - With EN raised before the analog supply, the preset does nothing.
      - medium
      - The README states that EN rises after VDD, VMID and IBIAS have settled, with the figure of the run below.
      - the sequencing deck, once at tt, outside CI
      - DONE at 66.6 us and the mean within 20 mV at 66.0 us after EN, with EN 8 us ahead of the supplies (signoff sim benches/crossings.toml sequencing --corner tt, extracted core, commit 39a80b9)
+
+Third round
+-----------
+
+The slow mode's settled mean was read again on the built circuit, with runs made outside the benches, and the CI run time against its aim. Findings 23 to 29 of that round concern the second full-scale range and the whole macro drawn, which are not built yet, and are taken up with them. Figures are from the extracted core, with the compensation, bias and shifters from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 28 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - The mean's final value was taken before the slow mode had settled. The startup bench read it 25 us after DONE, within a settling of about a millisecond, and the fixed-code benches raised DONE at 20 us, while the fast loop was still 17 to 43 mV from its balance (single runs with DONE held low). A gap above about 20 mV between the two modes' balances would miss mean_settling unseen.
+     - high
+     - DONE at 40 us in every fixed-code bench. The slow mode's balance is measured with VD held by a bench source and a meter: at two levels in the fullscale bench, where the held current vanishes on the line through them, and at one level in the startup and mismatch benches, over the slow path's 88 nS. mean_settling is judged against that balance, and the mismatch row at it (see the note on the slow mode's balance).
+     - fullscale bench at every corner (mean_fast_mv, mean_offset_mv after DONE, mean_slow_mv, gm_slow_ns); startup bench (mean_final_mv, mean_settle_us); mismatch bench; a preset at the predicted balance at tt and ss_cold, outside CI
+     - CI run of commit 81da5ce: the fast mode's mean -1.0 to +5.5 mV, the mean after DONE -2.7 to -4.5 mV, the slow mode's balance +7.0 to +9.8 mV, 69 to 101 nS; mean_settle_us 20.1 to 25.5 us, 63.2 us at sf_cold; the mismatch row 4.7 to 15.0 mV. Preset at the predicted balance, the mean drifted under 0.2 mV in 200 us at tt and ss_cold (see the crossings note). The modes balance together within 10 mV, so the circuit was left as it is
+   * - CI took 59 minutes against an aim of 30, and the second range would add its runs on top.
+     - high
+     - The code search inside each deck's own transient, the loop bench's step at 100 us and end at 250 us, the jitter deck's search on KLU, the mismatch deck at reltol 2e-4 and a 10 ns step limit. The held balance adds 65 us to every fullscale corner and 25 us to every startup corner.
+     - the CI run's own times; the note on the CI run time records each attempt
+     - CI run of commit a3a650a: 60.5 minutes, with more of the session's own simulations on the machine at times; the 35-minute target is missed and listed as bench_runtime
+

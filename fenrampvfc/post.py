@@ -136,6 +136,9 @@ def window_figures(times, vectors, vdd, vddl, start, stop):
     window = (times >= start) & (times <= stop)
     report("supply_ma", np.trapezoid(vectors["supply"][window], times[window]) / (times[window][-1] - times[window][0]) * 1e3)
     report("mean_offset_mv", 1e3 * triangle_offset(times, vectors["tri"], vectors["fout_h"], vdd, start, stop))
+    # the VMID pin sits above VDD/2 by the current that the input divider and the ramp switch push into its source
+    report("vmid_offset_mv", 1e3 * (np.trapezoid(vectors["vmid"][window], times[window])
+                                    / (times[window][-1] - times[window][0]) - vdd / 2))
 
     rise, fall = measure.ramp_slopes(times, vectors["tri"], vdd * 0.4, vdd * 0.6, start, stop)
     report("slope_mismatch_pct", 100 * (rise - fall) / ((rise + fall) / 2))

@@ -133,7 +133,9 @@ def fullscale_waveforms(offset, duty, td, supply, balance, fast=-0.005):
     fout_h = fout * 3.3 / 1.2
     flat = np.ones_like(times)
     vd = 1.7 + 0.015 * (times >= 92e-6)
-    return times, [tri, fout_h, fout, 3.3 * flat, 1.2 * flat, 1.65 * flat, np.where(inside, supply, 2 * supply),
+    # vmid 8 mV high inside the window and 2 mV outside it
+    vmid = np.where(inside, 1.658, 1.652)
+    return times, [tri, fout_h, fout, 3.3 * flat, 1.2 * flat, vmid, np.where(inside, supply, 2 * supply),
                    vd, held]
 
 
@@ -148,6 +150,7 @@ def test_fullscale_known(tmp_path, monkeypatch, capsys, duty, balance):
     assert got["duty_pct"] == pytest.approx(100 * duty, abs=0.05)
     assert got["supply_ma"] == pytest.approx(0.4, rel=1e-3)
     assert got["mean_offset_mv"] == pytest.approx(12.0, abs=0.2)
+    assert got["vmid_offset_mv"] == pytest.approx(8.0, abs=0.05)
     assert got["td_ns"] == pytest.approx(3.0, abs=0.1)
     assert got["slope_mismatch_pct"] == pytest.approx(0.0, abs=0.2)
     assert got["mean_fast_mv"] == pytest.approx(-5.0, abs=0.2)

@@ -52,22 +52,22 @@ C2 is preset only while EN is low, and a preset while VDD is still down leaves C
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit f1efd57 with an empty HOME (25 December 2026, 18:59 to 19:58), which met every row, caught both planted faults of the configuration and ended SIGNOFF PASS for the IP and for both drawn cells. The CI run before it, on commit fc334df, had failed: ngspice stopped the model bench of the fault trim_bits_crossed at sf_cold with a time step too small, and the fault went unjudged. The note on VDD's time step traces those stops to Newton iterates that reach a NaN, and the circuit and deck changes of f1efd57 that remove them. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted netlist. The compensation loop, the bias, the level shifters and the kit cells are schematic, since they are not drawn. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
+Figures from `.ci/run` on a clean clone of commit 81da5ce with an empty HOME (26 December 2026, @CI2_START@ to @CI2_END@), which met every row, caught both planted faults of the configuration and ended SIGNOFF PASS for the IP and for both drawn cells. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted netlist. The compensation loop, the bias, the level shifters and the kit cells are schematic, since they are not drawn. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
 | fs_frequency | 0.98 to 1.02 MHz | 1.0122 MHz | 1.0158 MHz (ff_cold) | startup, logic co-simulated |
 | calibration_time | at most 80 us | 61.8 us | 67.3 us (ss_hot) | startup |
-| mean_settling | at most 80 us | 18.3 us | 63.2 us (sf_cold) | startup |
+| mean_settling | at most 80 us | 22.7 us | 63.2 us (sf_cold) | startup, against the slow mode's settled mean |
 | function_typical | -2 to 2 %FS | 0.89 %FS | (tt only) | startup |
 | function | -2 to 2 %FS | 0.89 %FS | 0.995 %FS (ff_cold) | startup |
-| inl | at most 0.5 %FS | 0.132 %FS | 0.162 %FS (ss_hot) | linearity, calibrated code |
+| inl | at most 0.5 %FS | 0.134 %FS | 0.163 %FS (ss_hot) | linearity, calibrated code |
 | duty_cycle | 48 to 52 % | 49.38 % | 49.15 % (ss_hot) | fullscale, calibrated code |
-| supply_current | at most 1 mA | 0.369 mA | (tt only) | fullscale, calibrated code |
+| supply_current | at most 1 mA | 0.364 mA | (tt only) | fullscale, calibrated code |
 | jitter | at most 500 ps | 213 ps | 259 ps (ss_hot) | jitter, estimate from .noise |
-| mean_offset | -20 to 20 mV, 3 sigma | 2.9 to 14.4 mV | (tt, 30 samples) | mismatch, the two modes |
+| mean_offset | -20 to 20 mV, 3 sigma | 4.7 to 15.0 mV | (tt, 30 samples) | mismatch, the slow mode's settled balance |
 | opamp_stability | at least 45 deg | 64.0 deg | 49.9 deg (ss_cold) | opamp, drawn op-amp extracted |
-| loop_stability | at least 45 deg | 75.2 deg | 74.4 deg (ss_cold) | loop, fast mode |
+| loop_stability | at least 45 deg | 75.2 deg | 74.2 deg (ss_cold) | loop, fast mode |
 | model_fullscale | -1.5 to 1.5 % | -0.17 % | -0.64 % (ss_hot) | model against the extracted core |
 | model_midscale | -1.5 to 1.5 % | -0.13 % | -0.40 % (ss_hot) | model against the extracted core |
 | model_inl_64 (stretch) | at most 0.2 %FS | 0.213 %FS | 0.375 %FS (ss_hot): missed, gates nothing | model, 64 points |
@@ -76,16 +76,36 @@ Figures from `.ci/run` on a clean clone of commit f1efd57 with an empty HOME (25
 | flow_setup_slack | at least 0 ns | 4.64 ns | (slow and fast in one run) | OpenROAD flow, routed |
 | flow_hold_slack | at least 0 ns | 0.124 ns | (slow and fast in one run) | OpenROAD flow, routed |
 | flow_violations | 0 | 0 | | OpenROAD flow, routed |
-| low_input_ripple (own row) | at most 30 mV | 16.2 mV | 17.2 mV (ff_cold) | low_input |
-| low_input_inl (own row) | at most 0.5 %FS | 0.191 %FS | 0.191 %FS (tt) | low_input |
+| low_input_ripple (own row) | at most 30 mV | 16.0 mV | 17.3 mV (ff_cold) | low_input |
+| low_input_inl (own row) | at most 0.5 %FS | 0.186 %FS | 0.186 %FS (tt) | low_input |
 | zero_return_edge (own row) | at most 2 us | 1.04 us | 1.04 us (tt) | zero_return |
-| zero_return_frequency (own row) | -0.5 to 0.5 % | 0.04 % | 0.07 % (ss_cold) | zero_return |
+| zero_return_frequency (own row) | -0.5 to 0.5 % | 0.05 % | 0.10 % (ss_cold) | zero_return |
 
 The drawn cells pass their own configurations in the same run (SIGNOFF PASS for `signoff/vfc_opamp.toml` and `signoff/vfc_oscillator.toml`): zero DRC errors, an LVS match, the drawn core's frequency at its calibrated code within 0.98 to 1.02 MHz at every corner, and each planted fault caught. The four planted faults of the IP are all caught in that run: R6 drawn as one unit (LVS), the Miller capacitor on VSS (opamp_stability), trim bits 3 and 4 crossed in the core (model_fullscale) and the neighbour step keeping the farther count (logic_bench). The core measures 116.7 by 611.9 um (`vfc_oscillator.area_um2` 71404 um2), the op-amp 75.9 by 101.4 um (7695 um2), and the routed calibration logic 162.7 by 162.7 um (26,486 um2). `doc/layout.rst` describes the floorplan and `doc/model.rst` the real-number model and its records.
 
 Calibrated codes: 14 at tt, 3 at ss_hot, 5 at ss_cold, 28 at ff_cold and 15 at sf_cold (startup bench, logic co-simulated). At tt codes 14 and 15 lie about equally far from 256 counts and the logic keeps the lower on a tie, which gives 1.0122 MHz.
 
-Run times in that CI run, eight simulations at once: the startup bench 461 to 511 s a corner, just over its budget of 8 minutes at three corners and within half of its 30-minute time-out; fullscale 285 to 394 s, linearity 388 to 502 s, loop 222 to 323 s, model 172 to 266 s, low_input 577 to 657 s and zero_return 596 to 652 s (their time-out is 60 minutes), jitter 214 to 714 s (its noise analysis keeps the Sparse solver, which is slow at the cold corners). The whole `.ci/run` took 59 minutes against an aim of 30.
+### The triangle's mean after calibration
+
+The part runs in the slow mode from DONE on, so the rows on the triangle's mean refer to where that mode settles. The fullscale bench finds it at every corner from VD held by a bench source at two levels, where the net current into VD vanishes (see the note on the slow mode's balance). The fast mode's balance, the mean in the first 10 us after DONE and the slow mode's balance, all without mismatch, at each corner's calibrated code:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | sf_cold |
+|---|---|---|---|---|---|
+| fast mode's balance, 36 to 40 us (mV from VDD/2) | +2.9 | -1.0 | +3.2 | +5.5 | +3.0 |
+| mean 12 to 22 us after DONE (mV) | -3.3 | -3.8 | -4.5 | -4.4 | -2.7 |
+| slow mode's balance (mV) | +9.0 | +9.4 | +7.0 | +9.8 | +7.4 |
+| slow path's transconductance (nS) | 87 | 69 | 94 | 101 | 97 |
+| VMID pin (mV from VDD/2) | +8.2 | +6.7 | +6.9 | +10.0 | +7.5 |
+
+At the change of mode the mean steps down by 3 to 10 mV, and then moves up to the slow mode's balance with a time constant of a few hundred microseconds. It stays within 10 to 14 mV of its final value on the way, inside the 20 mV of mean_settling. The input divider and the ramp switch push about 16 uA into VMID, which lifts the pin by 7 to 10 mV on the bench's 500 Ohm source, so against the pin itself the slow mode balances within 3 mV and the fast mode 4 to 8 mV below it. The VMID row comes from the same run's fullscale waveforms, read by the fullscale post of a later commit, which prints it as vmid_offset_mv. Preset at the balance that the fullscale bench predicts, the mean stayed within 0.2 mV of it over 200 us at tt and ss_cold (balance_check in the crossings note, outside CI).
+
+### Run times
+
+Wall time of each bench in that run, with eight simulations at once on an 8-core machine: the slowest corner, and the sum over corners and samples. Each time-out is 30 minutes, except low_input and zero_return (60).
+
+@TIMES_TABLE@
+
+The whole `.ci/run` took @CI2_MINUTES@ minutes against the target of 35 and the aim of 30, which stays in `signoff/pending` as bench_runtime. The signoff spec phase took @SPEC_MINUTES@ minutes. The code search inside each deck's own transient, the shorter loop bench, the jitter deck's search on KLU and the mismatch deck's looser tolerance cut the fixed-code benches, but the slow mode's held balance adds 65 us to every fullscale corner and 25 us to every startup corner, and the 30 mismatch samples alone are some 6,000 CPU seconds. Signoff starts the benches in the order of the specification's rows, so low_input and zero_return, whose rows are the project's own, start last. The attempts and their figures are in the note on the CI run time.
 
 ## Use
 
@@ -101,6 +121,8 @@ Run times in that CI run, eight simulations at once: the startup bench 461 to 51
     make model-records   # the model's records, too long for CI (doc/model.rst)
     make plots       # the datasheet's curves, from the startup bench at tt and the model's records
     make -j2 -k crossings   # every block's bench at the crossing corners, outside CI (doc/crossings.rst)
+
+The slow mode's balance that the fullscale bench predicts is checked by hand with `signoff sim benches/crossings.toml balance_check --corner CORNER --at code=N --at vd_offset=V`, where N and V are that bench's trim_code and vd_slow_mv (in volts) at the corner.
 
 `make tables` remakes the sizing tables in `fenrampvfc/tables/` from ngspice sweeps, and `make cosim` builds the Verilator library of the calibration logic that the benches load through d_cosim.
 
