@@ -83,7 +83,7 @@ Recalibration
 Characteristics
 ---------------
 
-The table gives every row of the specification and of the project's own configuration, with its limit and its figure at each corner. Corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C, fast passives) and sf_cold (3.0 V, -40 C, typical passives); the ss corners take the slow passives. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted layout. The compensation loop, bias and level shifters are not drawn and are simulated from their schematics with estimated wire loads. An empty cell is a corner that the row is not judged at. The figures come from ``.ci/run`` on a clean clone of commit 81da5ce, which met every row and ended SIGNOFF PASS. The triangle's mean is judged where the slow mode settles: mean_settling against the slow mode's balance at the corner, and the mismatch row at each sample's balance, both found with VD held by the testbench.
+The table gives every row of the specification and of the project's own configuration, with its limit and its figure at each corner. Corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C, fast passives) and sf_cold (3.0 V, -40 C, typical passives); the ss corners take the slow passives. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted layout. The compensation loop, bias and level shifters are not drawn and are simulated from their schematics with estimated wire loads. An empty cell is a corner that the row is not judged at. The figures come from ``.ci/run`` on a clean clone of commit e2f481c, which met every row and ended SIGNOFF PASS. The triangle's mean is judged where the slow mode settles: mean_settling against the slow mode's balance at the corner, and the mismatch row at each sample's balance, both found with VD held by the testbench.
 
 .. include:: datasheet_rows.rst
 

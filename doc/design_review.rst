@@ -26,7 +26,7 @@ Before design work the architecture was checked for faults that a concrete case 
      - high
      - C2 is preset to VMID while EN is low, where the loop balances within 0.2 V at every corner, and the crossover is set near 13 kHz.
      - startup bench at every corner (mean_settle_us)
-     - CI run of commit 81da5ce: 20.1 to 25.5 us after EN at four corners, 22.7 us at tt, and 63.2 us at sf_cold, where the mean moves again after the switch to the slow mode (limit 80 us), against the slow mode's settled mean since the third round
+     - CI run of commit e2f481c: 20.1 to 25.5 us after EN at four corners, 22.7 us at tt, and 63.2 us at sf_cold, where the mean moves again after the switch to the slow mode (limit 80 us), against the slow mode's settled mean since the third round
    * - An AC loop break reads the compensation loop's crossover 4 to 12 times high, because the triangle saturates the OTA.
      - high
      - The loop bench is a transient at 10% input with a 10 mV step of VMID, the input stacked on it, and the phase margin estimated from the overshoot of the period-averaged mean.
@@ -36,7 +36,7 @@ Before design work the architecture was checked for faults that a concrete case 
      - medium
      - Cascoded OTA output, DC gain above 400 with the effective transconductance. The same saturation turns a gain error e between the OTA's two output paths into a balance error of e·VDD/8, so the mirrors run at low gm/ID on 80 um2 each.
      - fullscale bench (mean_offset_mv) and mismatch bench
-     - CI run of commit 81da5ce, DONE at 40 us: the fast mode's mean -1.0 to +5.5 mV, the mean after DONE -2.7 to -4.5 mV and the slow mode's balance +7.0 to +9.8 mV over the corners; 30 mismatch samples at tt put the slow mode's balance within 4.7 to 15.0 mV at 3 sigma (limit ±20 mV). The fullscale means of -13.7 to -27.3 mV in earlier CI runs were read while the fast loop still settled (third round)
+     - CI run of commit e2f481c, DONE at 40 us: the fast mode's mean -1.0 to +5.5 mV, the mean after DONE -2.7 to -4.5 mV and the slow mode's balance +7.0 to +9.8 mV over the corners; 30 mismatch samples at tt put the slow mode's balance within 4.7 to 15.0 mV at 3 sigma (limit ±20 mV). The fullscale means of -13.7 to -27.3 mV in earlier CI runs were read while the fast loop still settled (third round)
    * - With the fixed IBIAS a 50 MHz op-amp falls to about 34 MHz at ss_hot, and its lag alone is 5.2 ns.
      - medium
      - Unity-gain frequency at least 80 MHz at every corner.
@@ -111,7 +111,7 @@ The first cut was read again as netlists and waveforms, run by ``.ci/run`` on a 
      - medium
      - fullscale, linearity, jitter, low_input and zero_return find the corner's code in the deck: runs at codes 0 and 31 give the period's line in the code, then the interpolated code and its nearer neighbour decide, keeping the period nearest 1 us. The mismatch bench stays at tt and code 14.
      - the benches' trim_code against the startup bench's
-     - fullscale and startup agree within one code: 15 and 14 at tt, 3 and 3 at ss_hot, 5 and 5 at ss_cold, 29 and 28 at ff_cold, 15 and 15 at sf_cold (CI run of commit 81da5ce)
+     - fullscale and startup agree within one code: 15 and 14 at tt, 3 and 3 at ss_hot, 5 and 5 at ss_cold, 29 and 28 at ff_cold, 15 and 15 at sf_cold (CI run of commit e2f481c)
    * - Each reversal kicks VMID by 270 mV for 0.3 ns through M1's gate into the 500 Ohm reference, and td read 6.2 to 10.3 ns against 7 ns.
      - medium
      - A phase lead, 0.51 pF cap_cmim across R5 (3.4 ns at tt, 2.6 to 4.3 ns over the corners), and 2.5 pF of VMID decoupling beside M1, which cuts the dip to 27 mV and keeps X clear of the first inverter's threshold after each reversal (9.4 and 8.0 mV at ss_hot).
@@ -131,7 +131,7 @@ The first cut was read again as netlists and waveforms, run by ``.ci/run`` on a 
      - high
      - Every slow-path device keeps the fast path's overdrive (W/L cut with the current at the same area). The mismatch bench first judged both modes, the slow one from the net OTA current after the switch; since the third round it judges the slow mode's settled balance, from VD held near it.
      - mismatch bench, 30 samples at tt (mean_offset_mv); fullscale bench (mean_fast_mv and mean_slow_mv at every corner)
-     - CI run of commit 81da5ce: the slow mode's balance within 4.7 to 15.0 mV at 3 sigma (limit ±20 mV), nominal +9.5 mV; without mismatch the two modes balance 3.5 to 9.8 mV apart over the corners
+     - CI run of commit e2f481c: the slow mode's balance within 4.7 to 15.0 mV at 3 sigma (limit ±20 mV), the samples' mean +9.8 mV; without mismatch the two modes balance 3.8 to 10.5 mV apart over the corners (fullscale bench)
    * - The phase lead of a capacitor across R5 was planned twice too large.
      - medium
      - Sized from Cs·R5/3: 0.51 pF for 3.4 ns at tt.
@@ -176,10 +176,10 @@ The slow mode's settled mean was read again on the built circuit, with runs made
      - high
      - DONE at 40 us in every fixed-code bench. The slow mode's balance is measured with VD held by a bench source and a meter: at two levels in the fullscale bench, where the held current vanishes on the line through them, and at one level in the startup and mismatch benches, over the slow path's 88 nS. mean_settling is judged against that balance, and the mismatch row at it (see the note on the slow mode's balance).
      - fullscale bench at every corner (mean_fast_mv, mean_offset_mv after DONE, mean_slow_mv, gm_slow_ns); startup bench (mean_final_mv, mean_settle_us); mismatch bench; a preset at the predicted balance at tt and ss_cold, outside CI
-     - CI run of commit 81da5ce: the fast mode's mean -1.0 to +5.5 mV, the mean after DONE -2.7 to -4.5 mV, the slow mode's balance +7.0 to +9.8 mV, 69 to 101 nS; mean_settle_us 20.1 to 25.5 us, 63.2 us at sf_cold; the mismatch row 4.7 to 15.0 mV. Preset at the predicted balance, the mean drifted under 0.2 mV in 200 us at tt and ss_cold (see the crossings note). The modes balance together within 10 mV, so the circuit was left as it is
+     - CI run of commit e2f481c: the fast mode's mean -1.0 to +5.5 mV, the mean after DONE -2.7 to -4.5 mV, the slow mode's balance +7.0 to +9.8 mV, 69 to 101 nS; mean_settle_us 20.1 to 25.5 us, 63.2 us at sf_cold; the mismatch row 4.7 to 15.0 mV. Preset at the predicted balance, the mean drifted under 0.2 mV in 200 us at tt and ss_cold (see the crossings note). The modes balance together within 10.5 mV (ss_hot), half of the 20 mV that would miss mean_settling, so the circuit was left as it is
    * - CI took 59 minutes against an aim of 30, and the second range would add its runs on top.
      - high
      - The code search inside each deck's own transient, the loop bench's step at 100 us and end at 250 us, the jitter deck's search on KLU, the mismatch deck at reltol 2e-4 and a 10 ns step limit. The held balance adds 65 us to every fullscale corner and 25 us to every startup corner.
      - the CI run's own times; the note on the CI run time records each attempt
-     - CI run of commit a3a650a: 60.5 minutes, with more of the session's own simulations on the machine at times; the 35-minute target is missed and listed as bench_runtime
+     - CI run of commit a3a650a: 60.5 minutes, with more of the session's own simulations on the machine at times; CI run of commit e2f481c, the same benches with nothing else on the machine: 68 minutes. The 35-minute target is missed and listed as bench_runtime
 

@@ -52,7 +52,7 @@ C2 is preset only while EN is low, and a preset while VDD is still down leaves C
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 81da5ce with an empty HOME (26 December 2026, @CI2_START@ to @CI2_END@), which met every row, caught both planted faults of the configuration and ended SIGNOFF PASS for the IP and for both drawn cells. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted netlist. The compensation loop, the bias, the level shifters and the kit cells are schematic, since they are not drawn. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
+Figures from `.ci/run` on a clean clone of commit e2f481c with an empty HOME (26 December 2026, 06:35 to 07:44 UTC, with nothing else on the machine), which met every row, caught both planted faults of the configuration and ended SIGNOFF PASS for the IP and for both drawn cells. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted netlist. The compensation loop, the bias, the level shifters and the kit cells are schematic, since they are not drawn. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
@@ -97,15 +97,29 @@ The part runs in the slow mode from DONE on, so the rows on the triangle's mean 
 | slow path's transconductance (nS) | 87 | 69 | 94 | 101 | 97 |
 | VMID pin (mV from VDD/2) | +8.2 | +6.7 | +6.9 | +10.0 | +7.5 |
 
-At the change of mode the mean steps down by 3 to 10 mV, and then moves up to the slow mode's balance with a time constant of a few hundred microseconds. It stays within 10 to 14 mV of its final value on the way, inside the 20 mV of mean_settling. The input divider and the ramp switch push about 16 uA into VMID, which lifts the pin by 7 to 10 mV on the bench's 500 Ohm source, so against the pin itself the slow mode balances within 3 mV and the fast mode 4 to 8 mV below it. The VMID row comes from the same run's fullscale waveforms, read by the fullscale post of a later commit, which prints it as vmid_offset_mv. Preset at the balance that the fullscale bench predicts, the mean stayed within 0.2 mV of it over 200 us at tt and ss_cold (balance_check in the crossings note, outside CI).
+At the change of mode the mean steps down by 3 to 10 mV, and then moves up to the slow mode's balance with a time constant of a few hundred microseconds. It stays within 10 to 14 mV of its final value on the way, inside the 20 mV of mean_settling. The input divider and the ramp switch push about 16 uA into VMID, which lifts the pin by 7 to 10 mV on the bench's 500 Ohm source, so against the pin itself the slow mode balances within 3 mV and the fast mode 4 to 8 mV below it. The fullscale bench prints the VMID row as vmid_offset_mv in the same run. Preset at the balance that the fullscale bench predicts, the mean stayed within 0.2 mV of it over 200 us at tt and ss_cold (balance_check in the crossings note, outside CI).
 
 ### Run times
 
-Wall time of each bench in that run, with eight simulations at once on an 8-core machine: the slowest corner, and the sum over corners and samples. Each time-out is 30 minutes, except low_input and zero_return (60).
+Wall time of each bench in that run, with eight simulations at once on an 8-core machine: the slowest corner, and the sum over corners and samples. That run's time-outs were 30 minutes, except low_input and zero_return (60). Since then startup, fullscale and linearity have 60 minutes as well, since their slowest corners here (523 to 869 s) would pass half of 30 minutes on a machine twice as slow; their figures are unchanged by it.
 
-@TIMES_TABLE@
+| Bench | Runs | Slowest run (s) | Sum (s) |
+|---|---|---|---|
+| mismatch | 30 | 279 (sample 26) | 7,142 |
+| startup | 5 | 869 (ss_cold) | 4,187 |
+| fullscale | 5 | 734 (ff_cold) | 3,394 |
+| linearity | 5 | 523 (sf_cold) | 2,489 |
+| zero_return | 3 | 655 (ff_cold) | 1,900 |
+| low_input | 3 | 580 (ff_cold) | 1,571 |
+| model | 5 | 370 (ff_cold) | 1,445 |
+| jitter | 5 | 280 (ff_cold) | 1,187 |
+| loop | 5 | 297 (ff_cold) | 1,111 |
+| flow | 1 | 247 | 247 |
+| logic | 1 | 24 | 24 |
+| opamp | 5 | 8 (ss_hot) | 15 |
+| total | | | 24,712 |
 
-The whole `.ci/run` took @CI2_MINUTES@ minutes against the target of 35 and the aim of 30, which stays in `signoff/pending` as bench_runtime. The signoff spec phase took @SPEC_MINUTES@ minutes. The code search inside each deck's own transient, the shorter loop bench, the jitter deck's search on KLU and the mismatch deck's looser tolerance cut the fixed-code benches, but the slow mode's held balance adds 65 us to every fullscale corner and 25 us to every startup corner, and the 30 mismatch samples alone are some 6,000 CPU seconds. Signoff starts the benches in the order of the specification's rows, so low_input and zero_return, whose rows are the project's own, start last. The attempts and their figures are in the note on the CI run time.
+The whole `.ci/run` took 68 minutes against the target of 35 and the aim of 30, which stays in `signoff/pending` as bench_runtime. The signoff spec phase of the IP took 57 minutes (3,398 s) and its planted faults 6 minutes (357 s); the two drawn cells' configurations ran before them. The benches were those of commit a3a650a, whose CI run took 60.5 minutes with the same figures, so the machine's own speed moves the total by some 12%. The code search inside each deck's own transient, the shorter loop bench, the jitter deck's search on KLU and the mismatch deck's looser tolerance cut the fixed-code benches, but the slow mode's held balance adds 65 us to every fullscale corner and 25 us to every startup corner, and the 30 mismatch samples alone are some 7,100 s of simulation. Signoff starts the benches in the order of the specification's rows, so low_input and zero_return, whose rows are the project's own, start last. The attempts and their figures are in the note on the CI run time.
 
 ## Use
 
