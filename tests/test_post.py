@@ -216,11 +216,6 @@ def test_balance_check_short_run_fails(tmp_path, monkeypatch):
     assert post.main(["post", "balance_check"]) == 1
 
 
-def test_balance_check_missing_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "balance_check"]) == 1
-
-
 def test_fullscale_rising_current_fails(tmp_path, monkeypatch):
     times, columns = fullscale_waveforms(0.012, 0.5, 3e-9, 0.4e-3, 0.020)
     columns[-1] = -columns[-1]
@@ -232,11 +227,6 @@ def test_fullscale_rising_current_fails(tmp_path, monkeypatch):
 def test_fullscale_without_hold_fails(tmp_path, monkeypatch):
     times, columns = fullscale_waveforms(0.012, 0.5, 3e-9, 0.4e-3, 0.020)
     write_wrdata(tmp_path / "fullscale.txt", times, columns[:-2])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "fullscale"]) == 1
-
-
-def test_fullscale_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "fullscale"]) == 1
 
@@ -328,11 +318,6 @@ def test_low_input_bend(tmp_path, monkeypatch, capsys, fraction):
     assert got["inl_pct"] == pytest.approx(expected, rel=0.05)
 
 
-def test_low_input_missing_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "low_input"]) == 1
-
-
 def test_low_input_garbled_file_fails(tmp_path, monkeypatch):
     (tmp_path / "low_input.txt").write_text("0 1 0 2 0 3 0 4\n1e-6 x 1e-6 2 1e-6 3 1e-6 4\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -412,11 +397,6 @@ def test_zero_return_missing_settled_run_fails(tmp_path, monkeypatch):
     assert post.main(["post", "zero_return"]) == 1
 
 
-def test_zero_return_missing_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "zero_return"]) == 1
-
-
 def test_zero_return_garbled_file_fails(tmp_path, monkeypatch):
     (tmp_path / "zero_return.txt").write_text("0 1 0 2 0 3 0 4\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -461,11 +441,6 @@ def test_mismatch_with_vd_fails(tmp_path, monkeypatch):
 def test_mismatch_without_hold_fails(tmp_path, monkeypatch):
     times, columns = mismatch_waveforms(0.002, -0.004)
     write_wrdata(tmp_path / "mismatch.txt", times, columns[:-1])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "mismatch"]) == 1
-
-
-def test_mismatch_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "mismatch"]) == 1
 
@@ -547,3 +522,9 @@ def test_sequencing_missing_column_fails(tmp_path, monkeypatch):
     write_wrdata(tmp_path / "sequencing.txt", times, columns[:-1])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "sequencing"]) == 1
+
+
+@pytest.mark.parametrize("bench", ["balance_check", "fullscale", "low_input", "zero_return", "mismatch"])
+def test_missing_file_fails(bench, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", bench]) == 1
