@@ -181,5 +181,5 @@ The slow mode's settled mean was read again on the built circuit, with runs made
      - high
      - The code search inside each deck's own transient, the loop bench's step at 100 us and end at 250 us, the jitter deck's search on KLU, the mismatch deck at reltol 2e-4 and a 10 ns step limit. The held balance adds 65 us to every fullscale corner and 25 us to every startup corner.
      - the CI run's own times; the note on the CI run time records each attempt
-     - CI run of commit a3a650a: 60.5 minutes, with more of the session's own simulations on the machine at times; CI run of commit e2f481c, the same benches with nothing else on the machine: 68 minutes. The 35-minute target is missed and listed as bench_runtime
+     - CI run of commit a3a650a: 60.5 minutes, with more of the session's own simulations on the machine at times; CI runs of commits e2f481c and 52ed15b, the same benches with nothing else on the machine: 68 and 48.8 minutes. The 35-minute target is missed and listed as bench_runtime
 

@@ -1,7 +1,7 @@
 CI run time
 ===========
 
-The CI run of commit f1efd57 took 59 minutes against an aim of 30, and that of commit aca7c5b 51 minutes. Summed over the corners, mismatch took 5,739 CPU seconds (30 samples of 60 us), jitter 2,330, startup 2,029, linearity 1,790, zero_return 1,512, low_input 1,482, fullscale 1,338 and loop 1,022, and the signoff spec phase 2,498 s of wall time. With the changes below and the slow mode's held balance, the CI run of commit a3a650a took 60.5 minutes, and that of commit e2f481c, the same benches with nothing else on the machine, 68 minutes: mismatch 7,142 s of wall time summed over its samples, startup 4,187 (869 at ss_cold), fullscale 3,394 (734 at ff_cold), linearity 2,489, zero_return 1,900, low_input 1,571, model 1,445, jitter 1,187 and loop 1,111, and the signoff spec phase 3,398 s. Both are far from the target of 35 minutes, which stays in the list of pending figures as bench_runtime. Every cost below is counted in Newton iterations from ``rusage all`` on a single run at tt, because wall times on a shared machine move with its load.
+The CI run of commit f1efd57 took 59 minutes against an aim of 30, and that of commit aca7c5b 51 minutes. Summed over the corners, mismatch took 5,739 CPU seconds (30 samples of 60 us), jitter 2,330, startup 2,029, linearity 1,790, zero_return 1,512, low_input 1,482, fullscale 1,338 and loop 1,022, and the signoff spec phase 2,498 s of wall time. With the changes below and the slow mode's held balance, the CI run of commit a3a650a took 60.5 minutes, and that of commit e2f481c, the same benches with nothing else on the machine, 68 minutes: mismatch 7,142 s of wall time summed over its samples, startup 4,187 (869 at ss_cold), fullscale 3,394 (734 at ff_cold), linearity 2,489, zero_return 1,900, low_input 1,571, model 1,445, jitter 1,187 and loop 1,111, and the signoff spec phase 3,398 s. The CI run of commit 52ed15b, with the same benches and figures and again nothing else on the machine, took 48.8 minutes, with every bench 26 to 36% faster (mismatch 5,141 s, startup 2,778, fullscale 2,400, spec phase 2,372 s), so the machine's own speed moves the total by more than a third. All three are above the target of 35 minutes, which stays in the list of pending figures as bench_runtime with the best figure of 48.8 minutes. Every cost below is counted in Newton iterations from ``rusage all`` on a single run at tt, because wall times on a shared machine move with its load.
 
 Where the time goes
 -------------------

@@ -101,25 +101,25 @@ At the change of mode the mean steps down by 3 to 10 mV, and then moves up to th
 
 ### Run times
 
-Wall time of each bench in that run, with eight simulations at once on an 8-core machine: the slowest corner, and the sum over corners and samples. That run's time-outs were 30 minutes, except low_input and zero_return (60). Since then startup, fullscale and linearity have 60 minutes as well, since their slowest corners here (523 to 869 s) would pass half of 30 minutes on a machine twice as slow; their figures are unchanged by it.
+Wall time of each bench in that run and in `.ci/run` on a clean clone of commit 52ed15b (07:47 to 08:36 UTC, nothing else on the machine), which read the same value for every row and ended SIGNOFF PASS for all three configurations, each with eight simulations at once on an 8-core machine: the slowest corner, and the sum over corners and samples. The run of e2f481c had time-outs of 30 minutes, except low_input and zero_return (60). From 52ed15b on, startup, fullscale and linearity have 60 minutes as well, since their slowest corners in the run of e2f481c (523 to 869 s) would pass half of 30 minutes on a machine twice as slow; their figures are unchanged by it.
 
-| Bench | Runs | Slowest run (s) | Sum (s) |
-|---|---|---|---|
-| mismatch | 30 | 279 (sample 26) | 7,142 |
-| startup | 5 | 869 (ss_cold) | 4,187 |
-| fullscale | 5 | 734 (ff_cold) | 3,394 |
-| linearity | 5 | 523 (sf_cold) | 2,489 |
-| zero_return | 3 | 655 (ff_cold) | 1,900 |
-| low_input | 3 | 580 (ff_cold) | 1,571 |
-| model | 5 | 370 (ff_cold) | 1,445 |
-| jitter | 5 | 280 (ff_cold) | 1,187 |
-| loop | 5 | 297 (ff_cold) | 1,111 |
-| flow | 1 | 247 | 247 |
-| logic | 1 | 24 | 24 |
-| opamp | 5 | 8 (ss_hot) | 15 |
-| total | | | 24,712 |
+| Bench | Runs | Slowest run, 52ed15b (s) | Sum, 52ed15b (s) | Slowest run, e2f481c (s) | Sum, e2f481c (s) |
+|---|---|---|---|---|---|
+| mismatch | 30 | 190 (sample 18) | 5,141 | 279 (sample 26) | 7,142 |
+| startup | 5 | 583 (ff_cold) | 2,778 | 869 (ss_cold) | 4,187 |
+| fullscale | 5 | 528 (ff_cold) | 2,400 | 734 (ff_cold) | 3,394 |
+| linearity | 5 | 357 (ff_cold) | 1,614 | 523 (sf_cold) | 2,489 |
+| zero_return | 3 | 500 (ff_cold) | 1,404 | 655 (ff_cold) | 1,900 |
+| low_input | 3 | 402 (ff_cold) | 1,116 | 580 (ff_cold) | 1,571 |
+| model | 5 | 239 (ff_cold) | 959 | 370 (ff_cold) | 1,445 |
+| jitter | 5 | 199 (ff_cold) | 843 | 280 (ff_cold) | 1,187 |
+| loop | 5 | 177 (ff_cold) | 715 | 297 (ff_cold) | 1,111 |
+| flow | 1 | 174 | 174 | 247 | 247 |
+| logic | 1 | 17 | 17 | 24 | 24 |
+| opamp | 5 | 5 (ss_hot) | 12 | 8 (ss_hot) | 15 |
+| total | | | 17,174 | | 24,712 |
 
-The whole `.ci/run` took 68 minutes against the target of 35 and the aim of 30, which stays in `signoff/pending` as bench_runtime. The signoff spec phase of the IP took 57 minutes (3,398 s) and its planted faults 6 minutes (357 s); the two drawn cells' configurations ran before them. The benches were those of commit a3a650a, whose CI run took 60.5 minutes with the same figures, so the machine's own speed moves the total by some 12%. The code search inside each deck's own transient, the shorter loop bench, the jitter deck's search on KLU and the mismatch deck's looser tolerance cut the fixed-code benches, but the slow mode's held balance adds 65 us to every fullscale corner and 25 us to every startup corner, and the 30 mismatch samples alone are some 7,100 s of simulation. Signoff starts the benches in the order of the specification's rows, so low_input and zero_return, whose rows are the project's own, start last. The attempts and their figures are in the note on the CI run time.
+The whole `.ci/run` took 49 minutes for commit 52ed15b and 68 minutes for commit e2f481c, against the target of 35 and the aim of 30, which stays in `signoff/pending` as bench_runtime. The signoff spec phase of the IP took 40 minutes (2,372 s) and 57 minutes (3,398 s), and its planted faults 317 s and 357 s; the two drawn cells' configurations ran before them. Both runs simulated the same benches with nothing else on the machine, and the benches of commit a3a650a took 60.5 minutes, so the machine's own speed moves the total by more than a third from run to run. The code search inside each deck's own transient, the shorter loop bench, the jitter deck's search on KLU and the mismatch deck's looser tolerance cut the fixed-code benches, but the slow mode's held balance adds 65 us to every fullscale corner and 25 us to every startup corner, and the 30 mismatch samples alone are 5,100 to 7,100 s of simulation. Signoff starts the benches in the order of the specification's rows, so low_input and zero_return, whose rows are the project's own, start last. The attempts and their figures are in the note on the CI run time.
 
 ## Use
 
