@@ -39,5 +39,6 @@ meas tran first when v(fout)=$&level rise=1 td=$&final_from
 meas tran last when v(fout)=$&level rise=7 td=$&final_from
 let fs_freq_mhz = 6/(last - first)/1e6
 echo "fs_freq_mhz = $&fs_freq_mhz"
+rusage all
 .endc
 .end

@@ -58,6 +58,7 @@ XRcopyb copy_mid 0 0 rppd w=1u l=97.04u
 .control
 save v(tri) v(xintegrator.xramp.in) v(xintegrator.vneg) i(vsense)
 tran 0.5n 3.25u
+rusage all
 linearize v(tri) v(xintegrator.xramp.in) v(xintegrator.vneg) i(vsense)
 
 * least-squares slope over the middle of each ramp, second and third periods

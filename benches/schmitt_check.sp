@@ -71,6 +71,7 @@ XLf swf fof vddf load
 .control
 save v(vdd) v(tri1) v(tri2) v(tri3) v(tri4) v(tri5) v(trif) v(sw1) v(sw2) v(sw3) v(sw4) v(sw5) v(swf) v(fof) v(ve3) v(ve4) i(Vfast)
 tran 0.1n 24u 0 0.5n
+rusage all
 linearize v(vdd) v(tri1) v(tri2) v(tri3) v(tri4) v(tri5) v(trif) v(sw1) v(sw2) v(sw3) v(sw4) v(sw5) v(swf) v(fof) v(ve3) v(ve4) i(Vfast)
 let step = 0.1e-9
 let half = v(vdd)[0]/2

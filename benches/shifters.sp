@@ -29,6 +29,7 @@ Xload_dn load_dn dn_out vddl 0 sg13g2_buf_1
 .control
 save up_in up_out up_outb dn_in dn_out vdd_src vddl_src i(Vdd)
 tran 5p 220n
+rusage all
 let hl = v(vddl_src)[0] / 2
 let hh = v(vdd_src)[0] / 2
 

@@ -16,6 +16,7 @@ Xload fout_load fout vddl 0 sg13g2_buf_1
 .control
 save v(xcore.tri) v(xcore.fout_h) v(fout) v(vdd) v(vddl) v(vmid) i(vsupply)
 tran 2n 62u 0 5n
+rusage all
 let supply = -i(vsupply)
 wrdata fullscale.txt v(xcore.tri) v(xcore.fout_h) v(fout) v(vdd) v(vddl) v(vmid) supply
 .endc

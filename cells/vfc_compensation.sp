@@ -191,8 +191,8 @@ XMfn fast slow vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XMfp fast slow vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * hold
-* at zero input the loop drives the first inverter's threshold outward without end
-* a replica senses the upper limit and a clamp on vd stops it there, so that both thresholds stay inside the op-amp's swing
+* at zero input the loop would drive inv1's threshold outward without end, so a replica of inv1 clamps vd
+* where both thresholds still lie inside the op-amp's swing
 * limit at VDD/2, 2.4 MOhm in all, 1.5 uA at 3.6 V
 XRhu vdd upper vss rppd w=0.5u l=2340u
 XRhl upper vss vss rppd w=0.5u l=2340u

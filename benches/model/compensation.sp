@@ -42,6 +42,7 @@ Rforce xcomp.vd force {rforce}
 .control
 save v(tri) v(vmid) v(xcomp.vd) v(ve) i(vforce) v(vdd)
 tran 5n 80u 0 20n
+rusage all
 wrdata comp_held.txt v(tri) v(vmid) v(xcomp.vd) v(ve) i(vforce) v(vdd)
 
 alterparam rforce = 1e15
@@ -51,7 +52,7 @@ alterparam done_at = 4e-6
 alterparam sw_start = 100e-6
 reset
 tran 5n 16u 0 20n
-wrdata comp_free.txt v(tri) v(vmid) v(xcomp.vd) v(ve) i(vforce) v(vdd)
 rusage all
+wrdata comp_free.txt v(tri) v(vmid) v(xcomp.vd) v(ve) i(vforce) v(vdd)
 .endc
 .end

@@ -54,34 +54,39 @@ save v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense) v(ve)
 alterparam code = 0
 reset
 tran 1n 4u 0 2n
+rusage all
 wrdata osc_code0.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense) v(ve)
 
 alterparam code = 31
 reset
 tran 1n 5u 0 2n
+rusage all
 wrdata osc_code31.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense) v(ve)
 
 alterparam code = 14
 reset
 tran 1n 4.5u 0 2n
+rusage all
 wrdata osc_code14.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense) v(ve)
 
 alterparam fraction = 0.5
 reset
 tran 1n 7u 0 2n
+rusage all
 wrdata osc_half.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense) v(ve)
 
 alterparam fraction = 1
 alterparam ve = $VE_HIGH
 reset
 tran 1n 4.5u 0 2n
+rusage all
 wrdata osc_ve.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense) v(ve)
 
 * ve at the inverting stage's highest, vd at ground, where M4 no longer moves the threshold much
 alterparam ve = $VE_MAX
 reset
 tran 1n 4.5u 0 2n
-wrdata osc_floor.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense) v(ve)
 rusage all
+wrdata osc_floor.txt v(tri) v(xosc.xramp_in) v(xosc.vneg) v(vdd) i(vsense) v(ve)
 .endc
 .end

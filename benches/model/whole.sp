@@ -20,12 +20,13 @@ save v(fout) v(vddl) v(xcore.tri) v(xcore.ve)
 alterparam fraction = 1
 reset
 tran 2n $STOP 0 5n
+rusage all
 wrdata whole_full.txt v(fout) v(vddl) v(xcore.tri) v(xcore.ve)
 
 alterparam fraction = 0.5
 reset
 tran 2n $STOP 0 5n
-wrdata whole_half.txt v(fout) v(vddl) v(xcore.tri) v(xcore.ve)
 rusage all
+wrdata whole_half.txt v(fout) v(vddl) v(xcore.tri) v(xcore.ve)
 .endc
 .end
