@@ -13,6 +13,7 @@ Kept
 
 - The code search runs inside each deck's own transient (benches/code_search.inc): the drive's code sources are altered at a pause after each trial, so that codes 0, 31, the interpolated code and its neighbour follow one another from about 5 to 30 us, while the fast loop settles from its preset. The fullscale deck's own run at tt took 106,267 iterations for 40 us after a separate search, and the whole deck with the search inside took 164,840 for 60 us, before the balance was added. linearity, low_input, zero_return, jitter and oscillator_drawn take the same search.
 - The jitter deck's search runs with KLU, and Sparse is taken only for the two noise analyses, by an option set after the deck's last reset. At ss_cold the noise analyses took 15 s.
+- The jitter deck searches its code on the drawn core alone (the extracted oscillator with the bias and the down-shifter, 57 MOS devices), with VE held at 1.3 V and the trim levels of the noise circuit, and builds the held integrator for the noise analyses only after a reset. It used to power a whole core with its shifters, compensation and kit buffers beside the held integrator, 366 MOS devices in all. Over the five corners the search took 340,518 iterations against 356,817, or 19.4 million device evaluations against 130.6 million (69,879 against 71,691 at tt), and every corner kept its code and its jitter_ps (single runs of both decks on the circuit of commit 3990d73, extracted core). The interpolated code differs from the whole core's by 0.01 to 0.25 (0.07 at tt, 0.25 at ff_cold), and the whole core adds the loop and the shifters. The held integrator itself, made to oscillate, was tried first at tt. The leaves' schematics lack the drawn core's wiring capacitance, so its period grew 2% more slowly with the code and its interpolated code lay 0.78 above the whole core's (15.43 against 14.65), which would move the code by one at any corner where that shift crosses a half code.
 - The loop bench steps VMID at 100 us and ends at 250 us, in place of 150 and 400 us. The fast loop has settled well before 100 us, and its response to the step within about 60 us. Phase margin 75.2 deg at tt and 74.2 deg at ss_cold, against 75.2 and 74.4 deg in the CI run of commit f1efd57.
 - The mismatch deck runs with reltol 2e-4 and a 10 ns step limit: 123,645 iterations against 160,253 for the nominal run, and mean_offset_mv 9.81 against 9.52 mV. Its 30 samples ran through in the CI run of commit a3a650a.
 
