@@ -18,6 +18,7 @@ Rve ve_source ve 10k
 
 Xbias ibias pbias vdd 0 vfc_bias
 Xdown fout_h fout vddl 0 vfc_shift_down
+Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .if (search == 1)
 * code search on the drawn core alone, whose wiring adds to C1 what the leaves' schematics lack
