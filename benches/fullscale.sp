@@ -15,7 +15,7 @@ Xload fout_load fout vddl 0 sg13g2_buf_1
 .include $ROOT/benches/hold.inc
 
 .control
-save v(xcore.tri) v(xcore.fout_h) v(fout) v(vdd) v(vddl) v(vmid) i(vsupply) v(xcore.xcompensation.vd) i(vhold_meter)
+save v(xcore.tri) v(xcore.fout_h) v(fout) v(vdd) v(vddl) v(vmid) i(vsupply) v(xcore.xcompensation.vd) i(vhold_meter) v(vin_source) v(vin) v(vmid_source) v(ibias)
 set search_bits = v.xdrive.vbit
 set search_rail = vddl
 set run_step = 2n
@@ -31,6 +31,6 @@ set balance_second = 35u
 rusage all
 let supply = -i(vsupply)
 let held = i(vhold_meter)
-wrdata fullscale.txt v(xcore.tri) v(xcore.fout_h) v(fout) v(vdd) v(vddl) v(vmid) supply v(xcore.xcompensation.vd) held
+wrdata fullscale.txt v(xcore.tri) v(xcore.fout_h) v(fout) v(vdd) v(vddl) v(vmid) supply v(xcore.xcompensation.vd) held v(vin_source) v(vin) v(vmid_source) v(ibias)
 .endc
 .end

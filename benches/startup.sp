@@ -29,7 +29,7 @@ Xload fout_load fout vddl 0 sg13g2_buf_1
 .include $ROOT/benches/hold.inc
 
 .control
-save v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset) v(xcore.xcompensation.vd) i(vhold_meter)
+save v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset) v(xcore.xcompensation.vd) i(vhold_meter) v(vfs_source) v(vfs)
 * reltol 2e-4 moved fs_freq_mhz by 0.003% and td by 0.08% against 1e-4 on this deck (schematic core), for 14% fewer iterations
 option reltol=2e-4
 stop when v(done) > 0.9
@@ -51,6 +51,6 @@ alter rhold = 1e15
 resume
 rusage all
 let held = i(vhold_meter)
-wrdata startup.txt v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset) v(xcore.xcompensation.vd) held
+wrdata startup.txt v(xcore.tri) v(xcore.fout_h) v(fout) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(vddl) v(xcore.ve) v(xcore.sw) v(xcore.t0) v(xcore.sel_h) v(xcore.preset) v(xcore.xcompensation.vd) held v(vfs_source) v(vfs)
 .endc
 .end

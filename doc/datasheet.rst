@@ -80,6 +80,17 @@ After DONE
 Recalibration
    The trim is not run again after DONE. The frequency then drifts with temperature, mainly through the resistors' temperature coefficient (see below), so the application should pulse EN low when the temperature has moved by more than its error budget allows.
 
+Analog pins
+-----------
+
+VIN and VFS each see R1 to the integrator's virtual ground beside R2 + R3 to VMID, and SEL connects one of them at a time. VMID takes the input's current back. The table gives the load of each analog pin at full scale, with the testbenches' sources (1 kOhm on VIN and on VFS, both stacked on a 500 Ohm VMID source, and 10 uA into IBIAS). Currents are positive into the pin and are averaged over whole output periods. VFS carries current only while SEL is high, so its figure is taken over the last eight output periods before DONE, during the calibration search. The figures come from ``signoff sim signoff/fenrampvfc.toml fullscale`` and ``startup`` at tt on the circuit of commit 3990d73 (extracted core). The other corners are added from the CI run.
+
+.. include:: datasheet_pins.rst
+
+VMID's peak-to-peak current is set by spikes of 1 to 5 ns at the reversals of the triangle, which reach -70 uA and +67 uA at tt. Between the spikes the current steps by 20 uA at each reversal (fullscale testbench at tt, same run).
+
+A source resistance Rs on VIN that VFS does not share reads as a gain error of Rs/Rin, where Rin is VIN's resistance to VMID in the table. The calibration runs on VFS and cannot remove it. Rs must therefore stay under 0.1 % of the smallest Rin over the corners to keep the gain error under 0.1 %, that is under 50 Ohm at tt, and this must hold at the largest value that the source's own temperature coefficient gives over -40 to 125 C. Rin follows rppd (+170 ppm/K, about 2.8 % over the temperature range), which the calibration does not see between calibrations, so the smallest Rin is expected at ff_cold, which is cold and has the fast passives. A source resistance shared by VIN and VFS, such as the testbenches' 1 kOhm, is taken out by the calibration at the temperature where it runs.
+
 Characteristics
 ---------------
 

@@ -92,6 +92,41 @@ def period_means(times, values, edges):
     return (edges[1:] + edges[:-1]) / 2, np.diff(at_edges) / np.diff(edges)
 
 
+def period_edges(times, values, level, start=None, stop=None):
+    """Rising edges in the window, which bound its whole periods."""
+    return _edges_in(times, values, level, "rise", start, stop, 2)
+
+
+def last_period_edges(times, values, level, stop, count):
+    """Rising edges bounding the last count whole periods that end before stop."""
+    edges = crossings(times, values, level, "rise")
+    edges = edges[edges < stop]
+    if len(edges) < count + 1:
+        raise MeasurementError(f"{len(edges)} rising edges before {stop:g} s, {count + 1} needed")
+    return edges[-count - 1:]
+
+
+def interval_mean(times, values, start, stop):
+    """Time average from start to stop, the ends interpolated."""
+    if stop <= start:
+        raise MeasurementError("window is empty")
+    _, means = period_means(times, values, [start, stop])
+    return float(means[0])
+
+
+def interval_peak_to_peak(times, values, start, stop):
+    """Largest less smallest value from start to stop, the ends interpolated."""
+    times, values = _waveform(times, values)
+    if stop <= start:
+        raise MeasurementError("window is empty")
+    if start < times[0] or stop > times[-1]:
+        raise MeasurementError("window lies outside the waveform")
+    inside = values[(times > start) & (times < stop)]
+    ends = np.interp([start, stop], times, values)
+    every = np.concatenate((inside, ends))
+    return float(every.max() - every.min())
+
+
 def settling_time(times, values, final, tolerance):
     """First time after which every value stays within tolerance of final."""
     times = np.asarray(times, dtype=float)

@@ -16,6 +16,11 @@ ENABLE_S = 2e-6
 FULL_SCALE_HZ = 1e6
 MEAN_TOLERANCE_V = 0.020
 
+# source resistors of the fixture and the input decks
+VIN_SOURCE_OHM = 1e3
+VFS_SOURCE_OHM = 1e3
+VMID_SOURCE_OHM = 500.0
+
 FULL_WINDOW_S = (82e-6, 92e-6)
 # vd held over 92 to 117 us, after the full-scale window, then half scale
 BALANCE_START_S = 92e-6
@@ -23,7 +28,9 @@ BALANCE_END_S = 117e-6
 MID_WINDOW_S = (120e-6, 130e-6)
 
 STARTUP_VECTORS = ["tri", "fout_h", "fout", "done", "trim0", "trim1", "trim2", "trim3", "trim4",
-                   "vdd", "vddl", "ve", "sw", "shifter", "sel_h", "preset", "vd", "held"]
+                   "vdd", "vddl", "ve", "sw", "shifter", "sel_h", "preset", "vd", "held", "vfs_source", "vfs"]
+# the logic's count window at a trial code
+SEARCH_PERIODS = 8
 
 
 def trim_code(vectors, vddl, index=-1):
@@ -70,6 +77,20 @@ def startup(folder):
     report("gate_max_switch_v", vectors["sw"].max())
     report("gate_max_shifter_v", vectors["shifter"].max())
     report("gate_max_select_v", vectors["sel_h"].max())
+    search_load(times, vectors, vdd, vddl)
+
+
+def search_load(times, vectors, vdd, vddl):
+    """VFS pin current over the last eight whole periods before DONE, with SEL high throughout."""
+    done = measure.crossings(times, vectors["done"], vddl / 2, "rise")
+    if len(done) == 0:
+        raise MeasurementError("done never rose")
+    edges = measure.last_period_edges(times, vectors["fout_h"], vdd / 2, done[0], SEARCH_PERIODS)
+    span = (times >= edges[0]) & (times <= edges[-1])
+    if np.any(vectors["sel_h"][span] < vdd / 2):
+        raise MeasurementError(f"SEL is not high throughout the last {SEARCH_PERIODS} periods before DONE")
+    current = (vectors["vfs_source"] - vectors["vfs"]) / VFS_SOURCE_OHM
+    report("vfs_current_ua", 1e6 * measure.interval_mean(times, current, edges[0], edges[-1]))
 
 
 def reversal_delay(times, tri, vdd, start, stop):
@@ -146,10 +167,31 @@ def window_figures(times, vectors, vdd, vddl, start, stop):
 
 
 FULLSCALE_VECTORS = ["tri", "fout_h", "fout", "vdd", "vddl", "vmid", "supply"]
+PIN_VECTORS = ["vin_source", "vin", "vmid_source", "ibias"]
+
+
+def pin_figures(times, vectors, vdd, start, stop):
+    """Loads of the analog pins over the whole periods in the window, currents into the pins positive."""
+    edges = measure.period_edges(times, vectors["fout_h"], vdd / 2, start, stop)
+    first, last = edges[0], edges[-1]
+    vin_current = measure.interval_mean(times, (vectors["vin_source"] - vectors["vin"]) / VIN_SOURCE_OHM,
+                                        first, last)
+    report("vin_current_ua", 1e6 * vin_current)
+    if vin_current <= 0:
+        raise MeasurementError("VIN takes no current from its source, so it has no resistance to VMID")
+    vin_above_vmid = measure.interval_mean(times, vectors["vin"] - vectors["vmid"], first, last)
+    report("vin_resistance_kohm", 1e-3 * vin_above_vmid / vin_current)
+
+    # vin's and vfs's sources sit on vmid_source, so the vmid source's own branch current is not the pin's
+    vmid_current = (vectors["vmid_source"] - vectors["vmid"]) / VMID_SOURCE_OHM
+    report("vmid_current_ua", 1e6 * measure.interval_mean(times, vmid_current, first, last))
+    report("vmid_current_pp_ua", 1e6 * measure.interval_peak_to_peak(times, vmid_current, first, last))
+    report("ibias_v", measure.interval_mean(times, vectors["ibias"], first, last))
 
 
 def fullscale(folder):
-    times, vectors = read_wrdata(os.path.join(folder, "fullscale.txt"), FULLSCALE_VECTORS + ["vd", "held"])
+    times, vectors = read_wrdata(os.path.join(folder, "fullscale.txt"),
+                                 FULLSCALE_VECTORS + ["vd", "held"] + PIN_VECTORS)
     vdd = float(np.median(vectors["vdd"][times > 10e-6]))
     vddl = float(np.median(vectors["vddl"][times > 10e-6]))
     window_figures(times, vectors, vdd, vddl, *FULLSCALE_WINDOW_S)
@@ -167,6 +209,8 @@ def fullscale(folder):
                                         (FULLSCALE_HOLDS_S[1] - HELD_SECOND_READ_S, FULLSCALE_HOLDS_S[1]))
     vd_balance = vd_first + (balance - mean_first) * (vd_second - vd_first) / (mean_second - mean_first)
     report("vd_slow_mv", 1e3 * (vd_balance - vdd / 2))
+
+    pin_figures(times, vectors, vdd, *FULLSCALE_WINDOW_S)
 
 
 # vd held from the start, read at the end

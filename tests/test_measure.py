@@ -194,3 +194,77 @@ def test_turning_points_need_a_reversal():
     times = np.linspace(0, 1e-6, 1001)
     with pytest.raises(MeasurementError):
         measure.turning_points(times, times * 3e6, 0.5, 2.5)
+
+
+def test_period_edges_bound_whole_periods():
+    times, values = square(1e6, 0.5, 12, delay=0.3e-6)
+    edges = measure.period_edges(times, values, 0.5, 2e-6, 8e-6)
+    assert edges[0] == pytest.approx(2.3e-6, abs=1e-9)
+    assert edges[-1] == pytest.approx(7.3e-6, abs=1e-9)
+    assert len(edges) == 6
+
+
+def test_period_edges_stopped_output_fails():
+    times, values = square(1e6, 0.5, 12, delay=0.3e-6)
+    values[times > 2.5e-6] = 0.0
+    with pytest.raises(MeasurementError):
+        measure.period_edges(times, values, 0.5, 2e-6, 8e-6)
+
+
+def test_last_period_edges_end_before_stop():
+    times, values = square(1e6, 0.5, 20, delay=0.3e-6)
+    edges = measure.last_period_edges(times, values, 0.5, 15e-6, 8)
+    assert len(edges) == 9
+    assert edges[-1] == pytest.approx(14.3e-6, abs=1e-9)
+    assert edges[0] == pytest.approx(6.3e-6, abs=1e-9)
+
+
+def test_last_period_edges_too_few_fail():
+    times, values = square(1e6, 0.5, 20, delay=0.3e-6)
+    with pytest.raises(MeasurementError):
+        measure.last_period_edges(times, values, 0.5, 8e-6, 8)
+
+
+def test_interval_mean_of_a_ramp_and_a_step():
+    times = np.linspace(0, 10e-6, 101)
+    ramp = 2e5 * times
+    assert measure.interval_mean(times, ramp, 2.05e-6, 6.05e-6) == pytest.approx(0.81, rel=1e-9)
+    step = np.where(times < 4e-6, 1.0, -1.0)
+    # +1 over 3 to 3.9 us, the step's one sample of slope, -1 over 4 to 7 us
+    assert measure.interval_mean(times, step, 3e-6, 7e-6) == pytest.approx(-0.525, rel=1e-6)
+    assert measure.interval_mean(times, -step, 3e-6, 7e-6) == pytest.approx(0.525, rel=1e-6)
+
+
+def test_interval_mean_outside_or_empty_fails():
+    times = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasurementError):
+        measure.interval_mean(times, times, 5e-6, 11e-6)
+    with pytest.raises(MeasurementError):
+        measure.interval_mean(times, times, 5e-6, 5e-6)
+
+
+@pytest.mark.parametrize("first, second", [(3.0, -1.0), (-1.0, 3.0)])
+def test_interval_peak_to_peak_either_order(first, second):
+    times = np.linspace(0, 10e-6, 1001)
+    values = 0.2 * np.sin(2 * math.pi * 1e6 * times)
+    values[300] = first
+    values[600] = second
+    assert measure.interval_peak_to_peak(times, values, 2e-6, 8e-6) == pytest.approx(4.0)
+    # the spikes lie outside this window, and its ends fall between samples
+    assert measure.interval_peak_to_peak(times, values, 3.505e-6, 5.255e-6) == pytest.approx(0.4, rel=1e-3)
+
+
+def test_interval_peak_to_peak_interpolates_the_ends():
+    times = np.linspace(0, 10e-6, 11)
+    values = 1e5 * times
+    assert measure.interval_peak_to_peak(times, values, 2.5e-6, 4.25e-6) == pytest.approx(0.175)
+
+
+def test_interval_peak_to_peak_garbled_fails():
+    times = np.linspace(0, 10e-6, 11)
+    values = 1e5 * times
+    values[4] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.interval_peak_to_peak(times, values, 2e-6, 6e-6)
+    with pytest.raises(MeasurementError):
+        measure.interval_peak_to_peak(times, 1e5 * times, 2e-6, 12e-6)

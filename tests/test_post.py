@@ -112,7 +112,8 @@ def test_held_estimate_stopped_output_fails():
         post.held_estimate(times, tri, held, fout_h, 1.65, ESTIMATE_END_S)
 
 
-def fullscale_waveforms(offset, duty, td, supply, balance, fast=-0.005):
+def fullscale_waveforms(offset, duty, td, supply, balance, fast=-0.005, vin_current=16.5e-6, vmid_shift=0.008,
+                        ibias=0.62):
     period = 1e-6
     # 1 ns steps up to the end of the measured window, 4 ns through the holds
     times = np.concatenate([np.linspace(0, 64e-6, 64001)[:-1], np.linspace(64e-6, 128e-6, 16001)])
@@ -133,15 +134,21 @@ def fullscale_waveforms(offset, duty, td, supply, balance, fast=-0.005):
     fout_h = fout * 3.3 / 1.2
     flat = np.ones_like(times)
     vd = 1.7 + 0.015 * (times >= 92e-6)
-    # vmid 8 mV high inside the window and 2 mV outside it
-    vmid = np.where(inside, 1.658, 1.652)
+    # vmid vmid_shift high inside the window and 2 mV outside it, stepping 5 mV either way each half period
+    # inside and twice that outside
+    step = np.sign(np.sin(2 * np.pi * times / period))
+    vmid = np.where(inside, 1.65 + vmid_shift + 0.005 * step, 1.652 + 0.010 * step)
+    vin_source = 2.475 * flat
+    vin = vin_source - 1e3 * np.where(inside, vin_current, 2 * vin_current)
     return times, [tri, fout_h, fout, 3.3 * flat, 1.2 * flat, vmid, np.where(inside, supply, 2 * supply),
-                   vd, held]
+                   vd, held, vin_source, vin, 1.65 * flat, np.where(inside, ibias, 0.9)]
 
 
-@pytest.mark.parametrize("duty, balance", [(0.47, 0.020), (0.53, -0.006)])
-def test_fullscale_known(tmp_path, monkeypatch, capsys, duty, balance):
-    times, columns = fullscale_waveforms(0.012, duty, 3e-9, 0.4e-3, balance)
+@pytest.mark.parametrize("duty, balance, vin_current, vmid_shift, ibias", [
+    (0.47, 0.020, 16.5e-6, 0.008, 0.62), (0.53, -0.006, 8.0e-6, -0.004, 0.31)])
+def test_fullscale_known(tmp_path, monkeypatch, capsys, duty, balance, vin_current, vmid_shift, ibias):
+    times, columns = fullscale_waveforms(0.012, duty, 3e-9, 0.4e-3, balance, vin_current=vin_current,
+                                         vmid_shift=vmid_shift, ibias=ibias)
     write_wrdata(tmp_path / "fullscale.txt", times, columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "fullscale"]) == 0
@@ -150,7 +157,14 @@ def test_fullscale_known(tmp_path, monkeypatch, capsys, duty, balance):
     assert got["duty_pct"] == pytest.approx(100 * duty, abs=0.05)
     assert got["supply_ma"] == pytest.approx(0.4, rel=1e-3)
     assert got["mean_offset_mv"] == pytest.approx(12.0, abs=0.2)
-    assert got["vmid_offset_mv"] == pytest.approx(8.0, abs=0.05)
+    assert got["vmid_offset_mv"] == pytest.approx(1e3 * vmid_shift, abs=0.05)
+    # a pin above its source takes current out of the pin, which reads negative
+    assert got["vin_current_ua"] == pytest.approx(1e6 * vin_current, rel=1e-4)
+    vin_above_vmid = 2.475 - 1e3 * vin_current - 1.65 - vmid_shift
+    assert got["vin_resistance_kohm"] == pytest.approx(1e-3 * vin_above_vmid / vin_current, rel=1e-4)
+    assert got["vmid_current_ua"] == pytest.approx(-1e6 * vmid_shift / 500, abs=0.02)
+    assert got["vmid_current_pp_ua"] == pytest.approx(20.0, rel=1e-3)
+    assert got["ibias_v"] == pytest.approx(ibias, rel=1e-6)
     assert got["td_ns"] == pytest.approx(3.0, abs=0.1)
     assert got["slope_mismatch_pct"] == pytest.approx(0.0, abs=0.2)
     assert got["mean_fast_mv"] == pytest.approx(-5.0, abs=0.2)
@@ -218,7 +232,7 @@ def test_balance_check_short_run_fails(tmp_path, monkeypatch):
 
 def test_fullscale_rising_current_fails(tmp_path, monkeypatch):
     times, columns = fullscale_waveforms(0.012, 0.5, 3e-9, 0.4e-3, 0.020)
-    columns[-1] = -columns[-1]
+    columns[8] = -columns[8]
     write_wrdata(tmp_path / "fullscale.txt", times, columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "fullscale"]) == 1
@@ -226,7 +240,30 @@ def test_fullscale_rising_current_fails(tmp_path, monkeypatch):
 
 def test_fullscale_without_hold_fails(tmp_path, monkeypatch):
     times, columns = fullscale_waveforms(0.012, 0.5, 3e-9, 0.4e-3, 0.020)
-    write_wrdata(tmp_path / "fullscale.txt", times, columns[:-2])
+    write_wrdata(tmp_path / "fullscale.txt", times, columns[:7] + columns[9:])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "fullscale"]) == 1
+
+
+def test_fullscale_without_pins_fails(tmp_path, monkeypatch):
+    times, columns = fullscale_waveforms(0.012, 0.5, 3e-9, 0.4e-3, 0.020)
+    write_wrdata(tmp_path / "fullscale.txt", times, columns[:9])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "fullscale"]) == 1
+
+
+def test_fullscale_vin_feeding_its_source_fails(tmp_path, monkeypatch, capsys):
+    times, columns = fullscale_waveforms(0.012, 0.5, 3e-9, 0.4e-3, 0.020, vin_current=-5e-6)
+    write_wrdata(tmp_path / "fullscale.txt", times, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "fullscale"]) == 1
+    assert "vin_resistance_kohm" not in capsys.readouterr().out
+
+
+def test_fullscale_garbled_pin_fails(tmp_path, monkeypatch):
+    times, columns = fullscale_waveforms(0.012, 0.5, 3e-9, 0.4e-3, 0.020)
+    columns[11][(times > 55e-6) & (times < 56e-6)] = np.nan
+    write_wrdata(tmp_path / "fullscale.txt", times, columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "fullscale"]) == 1
 
