@@ -1,4 +1,7 @@
-* fixed trim code, input select, enable and done, each from the 1.2 V side through 50 Ohm and a kit buffer
+* fixed trim code, input select, enable and done from the 1.2 V side, each through 50 Ohm
+* the code and the select are static levels, changed only between the code search's trials, so they
+* take no kit buffer, which would add 24 MOS devices to every Newton iteration; enable and done each
+* rise once, through a kit buffer for a logic edge
 
 .subckt vfc_drive trim0 trim1 trim2 trim3 trim4 sel en done vddl vss params: code=14 select=0 enable=2u finish=1
 Vbit0 bit0 vss {vddl*(code - 2*floor(code/2))}
@@ -10,21 +13,15 @@ Vselect select_source vss {vddl*select}
 Venable enable_source vss pwl(0 0 {enable} 0 {enable+0.5n} {vddl})
 Vdone done_source vss pwl(0 0 {finish} 0 {finish+0.5n} {vddl})
 
-Rbit0 bit0 drive0 50
-Rbit1 bit1 drive1 50
-Rbit2 bit2 drive2 50
-Rbit3 bit3 drive3 50
-Rbit4 bit4 drive4 50
-Rselect select_source select_drive 50
+Rbit0 bit0 trim0 50
+Rbit1 bit1 trim1 50
+Rbit2 bit2 trim2 50
+Rbit3 bit3 trim3 50
+Rbit4 bit4 trim4 50
+Rselect select_source sel 50
 Renable enable_source enable_drive 50
 Rdone done_source done_drive 50
 
-Xbuffer0 trim0 drive0 vddl vss sg13g2_buf_1
-Xbuffer1 trim1 drive1 vddl vss sg13g2_buf_1
-Xbuffer2 trim2 drive2 vddl vss sg13g2_buf_1
-Xbuffer3 trim3 drive3 vddl vss sg13g2_buf_1
-Xbuffer4 trim4 drive4 vddl vss sg13g2_buf_1
-Xbuffer_select sel select_drive vddl vss sg13g2_buf_1
 Xbuffer_enable en enable_drive vddl vss sg13g2_buf_1
 Xbuffer_done done done_drive vddl vss sg13g2_buf_1
 .ends vfc_drive
