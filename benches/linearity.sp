@@ -5,10 +5,10 @@ linearity: frequency at 100, 75, 50, 25 and 10 % of full scale at the corner's c
 .param supply_start=0 mid_step=0 mid_step_time=1 code=0
 .include $ROOT/benches/fixture.inc
 
-* the code search runs at full scale until about 30 us; each later step ends three periods after the
-* integrator has settled
-Vin vin_source vmid_source pwl(0 0 1u {vdd/4} 45u {vdd/4} 45.1u {0.75*vdd/4} 55u {0.75*vdd/4} 55.1u {0.5*vdd/4}
-+ 69u {0.5*vdd/4} 69.1u {0.25*vdd/4} 93u {0.25*vdd/4} 93.1u {0.1*vdd/4})
+* the code search runs at full scale until about 30 us; each later step holds 1.5 periods of settling,
+* where the first whole period already lies within 0.01 % of the later ones, then 3.25 periods measured
+Vin vin_source vmid_source pwl(0 0 1u {vdd/4} 45u {vdd/4} 45.1u {0.75*vdd/4} 52u {0.75*vdd/4} 52.1u {0.5*vdd/4}
++ 62u {0.5*vdd/4} 62.1u {0.25*vdd/4} 81u {0.25*vdd/4} 81.1u {0.1*vdd/4})
 Rin vin_source vin 1k
 
 * done at 40 us, once the fast loop has settled from its preset at every corner
@@ -21,7 +21,7 @@ save v(xcore.fout_h) v(vdd) v(fout) v(vddl)
 set search_bits = v.xdrive.vbit
 set search_rail = vddl
 set run_step = 2n
-set run_stop = 153u
+set run_stop = 129u
 set run_max = 5n
 .include $ROOT/benches/code_search.inc
 resume

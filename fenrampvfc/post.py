@@ -227,7 +227,7 @@ def mismatch(folder):
     report("mean_offset_mv", 1e3 * (settled - vdd / 2))
 
 
-LINEARITY_STEPS = [(1.0, 45e-6), (0.75, 55e-6), (0.5, 69e-6), (0.25, 93e-6), (0.1, 153e-6)]
+LINEARITY_STEPS = [(1.0, 45e-6), (0.75, 52e-6), (0.5, 62e-6), (0.25, 81e-6), (0.1, 129e-6)]
 
 
 def linearity(folder):
