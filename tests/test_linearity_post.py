@@ -13,7 +13,9 @@ def linearity_waveforms(frequencies):
         hz[(times >= start) & (times < end)] = frequency
         start = end
     phase = np.cumsum(hz) * 2e-9 % 1.0
-    return times, [np.where(phase < 0.5, 3.3, 0.0), 3.3 * np.ones_like(times)]
+    # smooth edges, so that an interpolated crossing is exact to well under a sample; a 2 ns square
+    # edge moves each window's frequency by up to 0.05 %
+    return times, [1.65 + 1.65 * np.cos(2 * np.pi * phase), 3.3 * np.ones_like(times)]
 
 
 @pytest.mark.parametrize("bow", [0.0, 0.02, -0.02])
