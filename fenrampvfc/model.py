@@ -5,6 +5,7 @@ python3 -m fenrampvfc.model
 python3 -m fenrampvfc.model record tools|transfer|low|calibration|temperature
 """
 
+import collections
 import os
 import re
 import subprocess
@@ -24,10 +25,13 @@ CODE = 14
 HALF_SCALE = 0.5
 FULL_SCALE_HZ = 1e6
 
-# whole circuit: enable at 2 us (the drive's default), done at 10 us, frequency over 14 to 22 us
+# whole circuit in one run: enable at 2 us (the drive's default), done at 10 us, full scale until 22 us,
+# then half scale, each measured over 8 us; the half-scale window opens two of its periods after the step
 WHOLE_DONE_S = 10e-6
-WHOLE_STOP_S = 22e-6
-WHOLE_WINDOW_S = (14e-6, 22e-6)
+WHOLE_FULL_S = (14e-6, 22e-6)
+WHOLE_STEP_S = 22e-6
+WHOLE_HALF_S = (26e-6, 34e-6)
+WHOLE_STOP_S = WHOLE_HALF_S[1]
 ENABLE_S = 2e-6
 
 # oscillator runs, each measured over its last whole periods
@@ -325,12 +329,25 @@ def build_model(folder):
     return binary
 
 
+# a plan row that steps the input in the run of the row before it, times from that run's start (s)
+Step = collections.namedtuple("Step", "fraction code at start stop")
+
+
+def plan_line(row):
+    fraction, code, *times = row
+    line = f"{fraction:.9g} {code} " + " ".join(f"{1e9 * value:.6f}" for value in times)
+    return f"step {line}" if isinstance(row, Step) else line
+
+
 def run_model(folder, binary, parameters, plan, name):
-    """Run the model over plan rows (fraction, code, preset, done, start, stop in s); frequencies in Hz."""
+    """Run the model over plan rows, frequencies in Hz.
+
+    A row (fraction, code, preset, done, start, stop in s) starts from the preset; a Step row
+    continues the run before it."""
     plan_path = os.path.join(folder, f"{name}_plan.txt")
     with open(plan_path, "w") as handle:
-        for fraction, code, *times in plan:
-            handle.write(f"{fraction:.9g} {code} " + " ".join(f"{1e9 * value:.6f}" for value in times) + "\n")
+        for row in plan:
+            handle.write(plan_line(row) + "\n")
     result = subprocess.run(["vvp", "-n", binary, f"+model_params={parameters}", f"+plan={plan_path}"],
                             capture_output=True, text=True)
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
@@ -341,8 +358,7 @@ def run_model(folder, binary, parameters, plan, name):
 
 
 def comparison_plan(code):
-    row = (ENABLE_S, WHOLE_DONE_S, *WHOLE_WINDOW_S)
-    return [(1.0, code, *row), (HALF_SCALE, code, *row)]
+    return [(1.0, code, ENABLE_S, WHOLE_DONE_S, *WHOLE_FULL_S), Step(HALF_SCALE, code, WHOLE_STEP_S, *WHOLE_HALF_S)]
 
 
 def sweep_plan(fraction_list, code, periods_settle=12, periods_measured=4):
@@ -365,12 +381,9 @@ def nearest_code(frequencies):
 # whole circuit
 
 def transistor_frequencies(folder):
-    result = []
-    for name in ("full", "half"):
-        times, vectors = read_wrdata(os.path.join(folder, f"whole_{name}.txt"), ["fout", "vddl", "tri", "ve"])
-        vddl = float(np.median(vectors["vddl"][times > ENABLE_S]))
-        result.append(measure.frequency(times, vectors["fout"], vddl / 2, *WHOLE_WINDOW_S))
-    return result
+    times, vectors = read_wrdata(os.path.join(folder, "whole.txt"), ["fout", "vddl", "tri", "ve"])
+    vddl = float(np.median(vectors["vddl"][times > ENABLE_S]))
+    return [measure.frequency(times, vectors["fout"], vddl / 2, *window) for window in (WHOLE_FULL_S, WHOLE_HALF_S)]
 
 
 def block_parameters(folder, values, corner):
@@ -410,6 +423,7 @@ def bench(folder):
     model_full, model_half = run_model(folder, binary, path, comparison_plan(CODE), "model_compare")
 
     simulate(folder, "whole", {**values, "ROOT": ROOT, "CODE": CODE, "DONE_TIME": f"{WHOLE_DONE_S:.6g}",
+                               "STEP_TIME": f"{WHOLE_STEP_S:.6g}", "STEP_FRACTION": HALF_SCALE,
                                "STOP": f"{WHOLE_STOP_S:.6g}"})
     full, half = transistor_frequencies(folder)
     report("transistor_fs_khz", full / 1e3)

@@ -1,4 +1,5 @@
 import os
+import subprocess
 
 import numpy as np
 import pytest
@@ -18,6 +19,17 @@ def write_wrdata(path, times, columns):
 
 def square(times, frequency, high):
     return np.where((times * frequency) % 1.0 < 0.5, high, 0.0)
+
+
+def stepped_square(times, first, second, at, high):
+    phase = np.where(times < at, first * times, first * at + second * (times - at))
+    return np.where(phase % 1.0 < 0.5, high, 0.0)
+
+
+def write_whole(folder, full, half, stop=None):
+    times = np.linspace(0, stop or model.WHOLE_STOP_S, 340001)
+    write_wrdata(folder / "whole.txt", times, [stepped_square(times, full, half, model.WHOLE_STEP_S, 1.2),
+                                               1.2 * np.ones_like(times), 0 * times, 0 * times])
 
 
 def scaled_parameters(tmp_path, name, **scale):
@@ -161,6 +173,24 @@ def test_inl_of_a_known_bow():
         100 * 2000.0 * (1 - mean) / (1e6 - 2000.0 * mean), rel=1e-6)
 
 
+def test_comparison_plan_schedule():
+    full, step = model.comparison_plan(14)
+    assert full == (1.0, 14, 2e-6, 10e-6, 14e-6, 22e-6)
+    assert isinstance(step, model.Step) and not isinstance(full, model.Step)
+    assert (step.fraction, step.code, step.at) == (0.5, 14, 22e-6)
+    half_period = 1 / (0.5 * model.FULL_SCALE_HZ)
+    assert step.start - step.at == pytest.approx(2 * half_period)
+    assert step.stop - step.start == pytest.approx(4 * half_period)
+    assert step.stop == model.WHOLE_STOP_S
+
+
+def test_plan_lines():
+    assert model.plan_line((0.5, 3, 1e-6, 20e-6, 24e-6, 33e-6)) == \
+        "0.5 3 1000.000000 20000.000000 24000.000000 33000.000000"
+    assert model.plan_line(model.Step(0.25, 3, 33e-6, 41e-6, 57e-6)) == \
+        "step 0.25 3 33000.000000 41000.000000 57000.000000"
+
+
 def test_sweep_plan_covers_whole_periods():
     plan = model.sweep_plan([0.05, 1.0], 14)
     for fraction, code, preset, done, start, stop in plan:
@@ -184,6 +214,46 @@ def test_model_ideal_part(tmp_path):
     assert half == pytest.approx(5e5, rel=1e-5)
 
 
+def test_model_steps_within_a_run(tmp_path):
+    binary = model.build_model(str(tmp_path))
+    plan = [(1.0, 0, 1e-6, 10e-6, 12e-6, 20e-6), model.Step(0.5, 0, 20e-6, 24e-6, 32e-6),
+            model.Step(0.25, 0, 32e-6, 40e-6, 60e-6), (0.75, 0, 1e-6, 10e-6, 12e-6, 20e-6)]
+    frequencies = model.run_model(str(tmp_path), binary, IDEAL, plan, "steps")
+    assert frequencies == pytest.approx([1e6, 5e5, 2.5e5, 7.5e5], rel=1e-5)
+
+
+@pytest.mark.parametrize("plan", [
+    [model.Step(0.5, 0, 20e-6, 24e-6, 32e-6)],
+    [(1.0, 0, 1e-6, 10e-6, 12e-6, 20e-6), model.Step(0.5, 1, 20e-6, 24e-6, 32e-6)],
+    [(1.0, 0, 1e-6, 10e-6, 12e-6, 20e-6), model.Step(0.5, 0, 19e-6, 24e-6, 32e-6)],
+    [(1.0, 0, 1e-6, 10e-6, 12e-6, 20e-6), model.Step(0.5, 0, 25e-6, 24e-6, 32e-6)],
+    [(1.0, 0, 1e-6, 10e-6, 12e-6, 20e-6), model.Step(0.5, 0, 20e-6, 32e-6, 24e-6)],
+    [(1.0, 0, 1e-6, 10e-6, 12e-6, 20e-6), model.Step(1.5, 0, 20e-6, 24e-6, 32e-6)],
+    [(1.0, 0, 1e-6, 10e-6, 12e-6, 20e-6), model.Step(0.0, 0, 20e-6, 24e-6, 32e-6)],
+    [(1.0, 0, 1e-6, 10e-6, 12e-6, 20e-6, 30e-6)],
+    [(1.0, 0, 1e-6, 10e-6, 12e-6)],
+    [(1.0, 32, 1e-6, 10e-6, 12e-6, 20e-6)],
+    [(0.0, 0, 1e-6, 10e-6, 12e-6, 20e-6)],
+    [(1.0, 0, 10e-6, 1e-6, 12e-6, 20e-6)],
+])
+def test_model_garbled_plan_fails(tmp_path, plan):
+    binary = model.build_model(str(tmp_path))
+    with pytest.raises(MeasurementError, match="garbled plan line"):
+        model.run_model(str(tmp_path), binary, IDEAL, plan, "garbled")
+
+
+@pytest.mark.parametrize("line", ["step 0.5 0 20000 24000", "step 0.5 0 20000 24000 32000 40000",
+                                  "1 0 1000 10000 12000 20000 30000", "stop 0.5 0 20000 24000 32000"])
+def test_model_garbled_plan_line_fails(tmp_path, line):
+    binary = model.build_model(str(tmp_path))
+    plan = tmp_path / "plan.txt"
+    plan.write_text(f"1 0 1000 10000 12000 20000\n{line}\n")
+    result = subprocess.run(["vvp", "-n", binary, f"+model_params={IDEAL}", f"+plan={plan}"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "garbled plan line" in result.stdout + result.stderr
+
+
 def test_model_delay_adds_four_td(tmp_path):
     binary = model.build_model(str(tmp_path))
     parameters = scaled_parameters(tmp_path, "delay.txt")
@@ -198,10 +268,7 @@ def test_model_delay_adds_four_td(tmp_path):
 @pytest.mark.parametrize("scale, sign", [(0.98, 1), (1.02, -1)])
 def test_model_too_fast_and_too_slow(tmp_path, monkeypatch, scale, sign):
     # transistors at exactly 1 MHz and 500 kHz; a model whose C1 is 2% off reads about 2% the other way
-    times = np.linspace(0, model.WHOLE_STOP_S, 220001)
-    for name, frequency in (("full", 1e6), ("half", 5e5)):
-        write_wrdata(tmp_path / f"whole_{name}.txt", times,
-                     [square(times, frequency, 1.2), 1.2 * np.ones_like(times), 0 * times, 0 * times])
+    write_whole(tmp_path, 1e6, 5e5)
     full, half = model.transistor_frequencies(str(tmp_path))
     assert full == pytest.approx(1e6, rel=1e-4)
     assert half == pytest.approx(5e5, rel=1e-4)
@@ -227,7 +294,19 @@ def test_model_missing_or_garbled_parameters_fail(tmp_path):
             model.run_model(str(tmp_path), binary, path, plan, "bad")
 
 
+@pytest.mark.parametrize("full, half", [(1.02e6, 0.49e6), (0.49e6, 1.02e6)])
+def test_transistor_frequencies_from_their_windows(tmp_path, full, half):
+    write_whole(tmp_path, full, half)
+    assert model.transistor_frequencies(str(tmp_path)) == pytest.approx([full, half], rel=1e-4)
+
+
 def test_transistor_frequency_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        model.transistor_frequencies(str(tmp_path))
+
+
+def test_transistor_frequency_short_run_fails(tmp_path):
+    write_whole(tmp_path, 1e6, 5e5, stop=model.WHOLE_HALF_S[0] + 1e-6)
     with pytest.raises(MeasurementError):
         model.transistor_frequencies(str(tmp_path))
 
