@@ -15,6 +15,7 @@ Kept
 - The jitter deck's search runs with KLU, and Sparse is taken only for the two noise analyses, by an option set after the deck's last reset. At ss_cold the noise analyses took 15 s.
 - The jitter deck searches its code on the drawn core alone (the extracted oscillator with the bias and the down-shifter, 57 MOS devices), with VE held at 1.3 V and the trim levels of the noise circuit, and builds the held integrator for the noise analyses only after a reset. It used to power a whole core with its shifters, compensation and kit buffers beside the held integrator, 366 MOS devices in all. Over the five corners the search took 340,518 iterations against 356,817, or 19.4 million device evaluations against 130.6 million (69,879 against 71,691 at tt), and every corner kept its code and its jitter_ps (single runs of both decks on the circuit of commit 3990d73, extracted core). The interpolated code differs from the whole core's by 0.01 to 0.25 (0.07 at tt, 0.25 at ff_cold), and the whole core adds the loop and the shifters. The held integrator itself, made to oscillate, was tried first at tt. The leaves' schematics lack the drawn core's wiring capacitance, so its period grew 2% more slowly with the code and its interpolated code lay 0.78 above the whole core's (15.43 against 14.65), which would move the code by one at any corner where that shift crosses a half code.
 - The loop bench steps VMID at 100 us and ends at 250 us, in place of 150 and 400 us. The fast loop has settled well before 100 us, and its response to the step within about 60 us. Phase margin 75.2 deg at tt and 74.2 deg at ss_cold, against 75.2 and 74.4 deg in the CI run of commit f1efd57.
+- The model bench's whole-circuit deck runs once from power-up, at full scale until 22 us and at half scale after a step there, in place of a second power-up at half scale. The half-scale window is 26 to 34 us, two half-scale periods after the step, where the first whole period already read the window's frequency within 0.002%. The deck took 78,132 Newton iterations against 59,094 and 36,408 at tt, and 59,829 against 45,012 and 29,533 at ss_hot, with 241 MOS devices (single runs of the model bench on commits 06757df and c8aa28b, extracted core). mid_error_pct read −0.115 against −0.131 at tt and −0.391 against −0.400 at ss_hot, and the full-scale figures did not change.
 - The mismatch deck runs with reltol 2e-4 and a 10 ns step limit: 123,645 iterations against 160,253 for the nominal run, and mean_offset_mv 9.81 against 9.52 mV. Its 30 samples ran through in the CI run of commit a3a650a.
 
 Tried and not kept
