@@ -1,6 +1,6 @@
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS_CORNERS := ff_hot ss_bcs_hot ss_bcs_cold ff_wcs_cold
-CROSSINGS_BENCHES := opamp ramp_check schmitt_check shifters oscillator_drawn jitter fullscale loop low_input zero_return
+CROSSINGS_BENCHES := opamp ramp_check schmitt_check shifters oscillator_drawn jitter fullscale loop low_input
 CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),build/crossings/$(bench)-$(corner).log)) \
 	build/crossings/sequencing-tt.log
 

@@ -36,9 +36,9 @@ ENTRIES = [
     ("loop", "overshoot_pct", "extracted core", None, ""),
     ("low_input", "ve_ripple_mv", "extracted core", (None, 30), "low_input_ripple"),
     ("low_input", "inl_pct", "extracted core", (None, 0.5), "low_input_inl"),
-    ("zero_return", "first_edge_us", "extracted core", (None, 2), "zero_return_edge"),
-    ("zero_return", "freq_error_pct", "extracted core", (-0.5, 0.5), "zero_return_frequency"),
-    ("zero_return", "swing_margin_v", "extracted core", (0, None), "thresholds inside the op-amp's swing"),
+    ("low_input", "first_edge_us", "extracted core", (None, 2), "zero_return_edge"),
+    ("low_input", "freq_error_pct", "extracted core", (-0.5, 0.5), "zero_return_frequency"),
+    ("low_input", "swing_margin_v", "extracted core", (0, None), "thresholds inside the op-amp's swing"),
 ]
 
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")

@@ -23,7 +23,6 @@ SOURCES = {
     "opamp": "extracted op-amp",
     "loop": "extracted core",
     "low_input": "extracted core",
-    "zero_return": "extracted core",
     "model": "model against extracted core",
     "logic": "RTL and model",
     "flow": "routed logic",

@@ -267,30 +267,15 @@ def period_frequency(edges):
 LOW_INPUT_STEPS = [(1.0, 41e-6, 46e-6, 3), (0.75, 46e-6, 53e-6, 3), (0.5, 53e-6, 64e-6, 3),
                    (0.25, 64e-6, 85e-6, 3), (0.1, 85e-6, 137e-6, 3), (0.05, 137e-6, 241e-6, 3),
                    (0.025, 241e-6, 351e-6, 1), (0.01, 351e-6, 651e-6, 1)]
+LOW_INPUT_VECTORS = ["fout_h", "tri", "ve", "vdd", "vd", "slow"]
 
-
-def low_input(folder):
-    times, vectors = read_wrdata(os.path.join(folder, "low_input.txt"), ["fout_h", "ve", "vdd", "vd"])
-    vdd = float(np.median(vectors["vdd"][times > 10e-6]))
-    fractions, frequencies = [], []
-    for fraction, start, stop, count in LOW_INPUT_STEPS:
-        edges = whole_periods(times, vectors["fout_h"], vdd / 2, start, stop, count)
-        fractions.append(fraction)
-        frequencies.append(period_frequency(edges))
-        name = f"{fraction * 100:g}".replace(".", "p")
-        report(f"freq_{name}_khz", frequencies[-1] / 1e3)
-    report("inl_pct", measure.inl_pct(fractions, frequencies))
-
-    # ripple over the whole periods measured at the lowest input
-    window = (times >= edges[0]) & (times <= edges[-1])
-    report("ve_ripple_mv", 1e3 * np.ptp(vectors["ve"][window]))
-    report("vd_ripple_mv", 1e3 * np.ptp(vectors["vd"][window]))
-    report("ve_mean_v", float(np.mean(vectors["ve"][window])))
-
-
-RETURN_S = 330e-6
-# slow mode, half scale, in the first run
-REFERENCE_S = (50e-6, 65e-6)
+# after the steps, as in the deck: half scale in the slow mode, done low (fast mode from the next edge),
+# zero input, done high again, and the return to half scale
+REFERENCE_S = (661e-6, 676e-6)
+DONE_LOW_S = 676e-6
+ZERO_START_S = 716e-6
+DONE_HIGH_S = 776e-6
+RETURN_S = 976e-6
 SETTLED_AFTER_S = 20e-6
 ZERO_RETURN_PERIODS = 5
 OPAMP_HEADROOM_V = 0.4
@@ -306,16 +291,57 @@ def first_edges(times, values, level, after, count):
     return edges[:count]
 
 
-def zero_return(folder):
-    times, vectors = read_wrdata(os.path.join(folder, "zero_return.txt"), ["fout_h", "tri", "ve", "vdd", "vd"])
+def mode_at(times, slow, level, start, stop):
+    """True over a window in the slow mode, False in the fast mode, and an error for a change inside it."""
+    window = (times >= start) & (times <= stop)
+    if not np.any(window):
+        raise MeasurementError(f"no samples between {start:g} and {stop:g} s")
+    high = slow[window] > level
+    if np.all(high):
+        return True
+    if not np.any(high):
+        return False
+    raise MeasurementError(f"the mode changes between {start:g} and {stop:g} s")
+
+
+def low_input(folder):
+    times, vectors = read_wrdata(os.path.join(folder, "low_input.txt"), LOW_INPUT_VECTORS)
     vdd = float(np.median(vectors["vdd"][times > 10e-6]))
     level = vdd / 2
+    if times[-1] < RETURN_S + SETTLED_AFTER_S:
+        raise MeasurementError(f"the run ends at {times[-1]:g} s, before {RETURN_S + SETTLED_AFTER_S:g} s")
 
-    settled_times, settled_vectors = read_wrdata(os.path.join(folder, "zero_return_settled.txt"), ["fout_h", "vdd"])
-    reference = whole_periods(settled_times, settled_vectors["fout_h"], level, REFERENCE_S[0], REFERENCE_S[1],
+    # the slow mode from the 75 % step to the reference's end, the fast mode from before the zero input
+    # until done rises again
+    if not mode_at(times, vectors["slow"], level, LOW_INPUT_STEPS[1][1], REFERENCE_S[1]):
+        raise MeasurementError("the steps and the reference do not run in the slow mode throughout")
+    if mode_at(times, vectors["slow"], level, ZERO_START_S - 10e-6, DONE_HIGH_S):
+        raise MeasurementError("the zero input does not start in the fast mode")
+
+    fractions, frequencies = [], []
+    for fraction, start, stop, count in LOW_INPUT_STEPS:
+        edges = whole_periods(times, vectors["fout_h"], level, start, stop, count)
+        fractions.append(fraction)
+        frequencies.append(period_frequency(edges))
+        name = f"{fraction * 100:g}".replace(".", "p")
+        report(f"freq_{name}_khz", frequencies[-1] / 1e3)
+    report("inl_pct", measure.inl_pct(fractions, frequencies))
+
+    # ripple over the whole periods measured at the lowest input
+    window = (times >= edges[0]) & (times <= edges[-1])
+    report("ve_ripple_mv", 1e3 * np.ptp(vectors["ve"][window]))
+    report("vd_ripple_mv", 1e3 * np.ptp(vectors["vd"][window]))
+    report("ve_mean_v", float(np.mean(vectors["ve"][window])))
+
+    zero_return(times, vectors, level, vdd)
+
+
+def zero_return(times, vectors, level, vdd):
+    reference = whole_periods(times, vectors["fout_h"], level, REFERENCE_S[0], REFERENCE_S[1],
                               ZERO_RETURN_PERIODS)
     settled = period_frequency(reference)
 
+    report("vd_zero_v", float(vectors["vd"][times <= DONE_HIGH_S][-1]))
     held = times <= RETURN_S
     report("ve_hold_v", float(vectors["ve"][held][-1]))
     report("vd_hold_v", float(vectors["vd"][held][-1]))
@@ -392,7 +418,7 @@ def balance_check(folder):
 
 BENCHES = {"startup": startup, "jitter": jitter, "fullscale": fullscale, "mismatch": mismatch,
            "linearity": linearity, "loop": loop, "low_input": low_input,
-           "zero_return": zero_return, "sequencing": sequencing, "balance_check": balance_check,
+           "sequencing": sequencing, "balance_check": balance_check,
            "supply": supply}
 
 

@@ -274,31 +274,63 @@ def test_jitter_missing_sweep_fails(tmp_path, monkeypatch):
 LOW_INPUT_FRACTIONS = [step[0] for step in post.LOW_INPUT_STEPS]
 
 
-def low_input_waveforms(bends, ripple):
-    """Output steps of post.LOW_INPUT_STEPS, each reading fraction * 1 MHz * (1 + bend)."""
-    times = np.arange(0, 661e-6, 5e-9)
+def low_input_waveforms(bends=None, ripple=0.02, delay=1.2e-6, error=0.0, high=2.7, low=0.55,
+                        reference=500e3, fast=490e3):
+    """Output steps of post.LOW_INPUT_STEPS, each reading fraction * 1 MHz * (1 + bend), then half scale
+    at reference in the slow mode and at fast in the fast mode, the zero input, and the return to
+    reference * (1 + error) delay after post.RETURN_S."""
+    bends = bends or {}
+    # coarse where the slowest steps run and the output rests, so that the file stays small
+    times = np.concatenate((np.arange(0, 100e-6, 5e-9), np.arange(100e-6, 651e-6, 50e-9),
+                            np.arange(651e-6, 720e-6, 5e-9), np.arange(720e-6, 970e-6, 50e-9),
+                            np.arange(970e-6, 1013e-6, 5e-9)))
     frequency = np.full_like(times, 1e6)
     for fraction, start, stop, _ in post.LOW_INPUT_STEPS:
         inside = (times >= start) & (times < stop)
         frequency[inside] = fraction * 1e6 * (1 + bends.get(fraction, 0.0))
+    frequency[times >= 651e-6] = reference
+    frequency[times >= post.DONE_LOW_S] = fast
     phase = np.concatenate(([0.0], np.cumsum(frequency[1:] * np.diff(times))))
+
+    # the output rests low from the zero input on, and restarts on a rising edge
+    restart = post.RETURN_S + delay
+    zero = (times >= post.ZERO_START_S) & (times < restart)
+    phase[zero] = 0.75
+    phase = np.where(times >= restart, (times - restart) * reference * (1 + error), phase)
     shape = np.abs(2 * (phase % 1.0) - 1) - 0.5
+    triangle = low + (high - low) * (1 - np.abs(2 * (phase % 1.0) - 1))
+    tri = np.where(zero, low + 0.3, triangle)
+
     # a larger ripple outside the lowest step catches a window in the wrong place
-    size = np.where(times >= post.LOW_INPUT_STEPS[-1][1], ripple, 10 * ripple)
+    size = np.where((times >= post.LOW_INPUT_STEPS[-1][1]) & (times < 651e-6), ripple, 10 * ripple)
+    ve = 1.3 + size * shape
+    vd = 1.65 + 2 * size * shape
+    ve[zero], vd[zero] = 0.9, 3.2
+    holding = (times >= post.DONE_HIGH_S) & (times < restart)
+    ve[holding], vd[holding] = 1.0, 2.0
+
+    # slow mode from the first edge after done, fast from the first edge after done falls
+    slow = 3.3 * (((times > 40.6e-6) & (times < post.DONE_LOW_S + 1e-6)) | (times > restart + 0.2e-6))
     flat = np.ones_like(times)
-    return times, [square_from_phase(phase), 1.3 + size * shape, 3.3 * flat, 1.65 + 2 * size * shape]
+    return times, [square_from_phase(phase), tri, ve, 3.3 * flat, vd, slow]
 
 
-def run_low_input(tmp_path, monkeypatch, capsys, bends, ripple):
-    times, columns = low_input_waveforms(bends, ripple)
+def run_low_input(tmp_path, monkeypatch, capsys, **arguments):
+    times, columns = low_input_waveforms(**arguments)
     write_wrdata(tmp_path / "low_input.txt", times, columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "low_input"]) == 0
     return figures(capsys.readouterr().out)
 
 
+def low_input_fails(tmp_path, monkeypatch, times, columns):
+    write_wrdata(tmp_path / "low_input.txt", times, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return post.main(["post", "low_input"]) == 1
+
+
 def test_low_input_straight(tmp_path, monkeypatch, capsys):
-    got = run_low_input(tmp_path, monkeypatch, capsys, {}, 0.02)
+    got = run_low_input(tmp_path, monkeypatch, capsys)
     assert got["freq_1_khz"] == pytest.approx(10.0, rel=1e-3)
     assert got["freq_2p5_khz"] == pytest.approx(25.0, rel=1e-3)
     assert got["freq_100_khz"] == pytest.approx(1000.0, rel=2e-3)
@@ -311,96 +343,81 @@ def test_low_input_straight(tmp_path, monkeypatch, capsys):
 def test_low_input_bend(tmp_path, monkeypatch, capsys, fraction):
     # a bend at either end of the transfer, against the shared best-fit code
     bends = {fraction: 0.2 if fraction == 0.01 else -0.01}
-    got = run_low_input(tmp_path, monkeypatch, capsys, bends, 0.02)
+    got = run_low_input(tmp_path, monkeypatch, capsys, bends=bends)
     frequencies = [fraction_ * 1e6 * (1 + bends.get(fraction_, 0.0)) for fraction_ in LOW_INPUT_FRACTIONS]
     expected = post.measure.inl_pct(LOW_INPUT_FRACTIONS, frequencies)
     assert expected > 0.15
     assert got["inl_pct"] == pytest.approx(expected, rel=0.05)
 
 
-def test_low_input_garbled_file_fails(tmp_path, monkeypatch):
-    (tmp_path / "low_input.txt").write_text("0 1 0 2 0 3 0 4\n1e-6 x 1e-6 2 1e-6 3 1e-6 4\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "low_input"]) == 1
-
-
-def test_low_input_stalled_output_fails(tmp_path, monkeypatch):
-    times, columns = low_input_waveforms({}, 0.02)
-    columns[0][times > 500e-6] = 0.0
-    write_wrdata(tmp_path / "low_input.txt", times, columns)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "low_input"]) == 1
-
-
-ZERO_START_S = 70e-6
-
-
-def zero_return_waveforms(delay, error, high, low, before=500e3):
-    times = np.arange(0, 367e-6, 5e-9)
-    start = post.RETURN_S + delay
-    after = before * (1 + error)
-    # the zero input starts 35 periods in, on a rising edge; the output then rests low
-    phase = np.where(times < ZERO_START_S, times * before, 0.75)
-    phase = np.where(times >= start, (times - start) * after, phase)
-    fout_h = square_from_phase(phase)
-    triangle = low + (high - low) * (1 - np.abs(2 * (phase % 1.0) - 1))
-    tri = np.where((times >= ZERO_START_S) & (times < start), low + 0.3, triangle)
-    flat = np.ones_like(times)
-    return times, [fout_h, tri, 1.0 * flat, 3.3 * flat, 2.0 * flat]
-
-
-def write_settled(path, frequency=500e3):
-    times = np.arange(0, 65e-6, 5e-9)
-    write_wrdata(path / "zero_return_settled.txt", times, [square_from_phase(times * frequency), 3.3 * np.ones_like(times)])
-
-
-def run_zero_return(tmp_path, monkeypatch, capsys, *arguments):
-    times, columns = zero_return_waveforms(*arguments)
-    write_wrdata(tmp_path / "zero_return.txt", times, columns)
-    write_settled(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "zero_return"]) == 0
-    return figures(capsys.readouterr().out)
-
-
 @pytest.mark.parametrize("delay, error", [(1.2e-6, -0.003), (2.4e-6, 0.006)])
 def test_zero_return_known(tmp_path, monkeypatch, capsys, delay, error):
-    got = run_zero_return(tmp_path, monkeypatch, capsys, delay, error, 2.7, 0.55)
+    got = run_low_input(tmp_path, monkeypatch, capsys, delay=delay, error=error)
     assert got["first_edge_us"] == pytest.approx(delay * 1e6, abs=0.02)
     assert got["freq_settled_khz"] == pytest.approx(500.0, rel=1e-4)
     assert got["freq_error_pct"] == pytest.approx(100 * error, abs=0.01)
     assert got["tri_high_v"] == pytest.approx(2.7, abs=0.01)
     assert got["tri_low_v"] == pytest.approx(0.55, abs=0.01)
+    assert got["vd_zero_v"] == pytest.approx(3.2)
     assert got["ve_hold_v"] == pytest.approx(1.0)
     assert got["vd_hold_v"] == pytest.approx(2.0)
 
 
 @pytest.mark.parametrize("high, low, margin", [(2.7, 0.55, 0.15), (2.85, 0.6, 0.05), (3.1, 0.6, -0.2)])
 def test_zero_return_worse_threshold(tmp_path, monkeypatch, capsys, high, low, margin):
-    got = run_zero_return(tmp_path, monkeypatch, capsys, 1.2e-6, 0.0, high, low)
+    got = run_low_input(tmp_path, monkeypatch, capsys, high=high, low=low)
     assert got["swing_margin_v"] == pytest.approx(margin, abs=0.01)
 
 
+@pytest.mark.parametrize("reference, fast", [(510e3, 500e3), (500e3, 510e3)])
+def test_zero_return_reference_in_the_slow_mode(tmp_path, monkeypatch, capsys, reference, fast):
+    # the half scale in the fast mode before the zero input runs 2% apart from the slow mode's
+    got = run_low_input(tmp_path, monkeypatch, capsys, reference=reference, fast=fast)
+    assert got["freq_settled_khz"] == pytest.approx(reference / 1e3, rel=1e-4)
+    assert got["freq_error_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_low_input_garbled_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "low_input.txt").write_text("0 1 0 2 0 3 0 4 0 5 0 6\n1e-6 x 1e-6 2 1e-6 3 1e-6 4 1e-6 5 1e-6 6\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "low_input"]) == 1
+
+
+def test_low_input_without_mode_fails(tmp_path, monkeypatch):
+    # the four columns of the deck before the zero return was added
+    times, columns = low_input_waveforms()
+    assert low_input_fails(tmp_path, monkeypatch, times, [columns[0], columns[2], columns[3], columns[4]])
+
+
+def test_low_input_stalled_output_fails(tmp_path, monkeypatch):
+    times, columns = low_input_waveforms()
+    columns[0][(times > 351e-6) & (times < 651e-6)] = 0.0
+    assert low_input_fails(tmp_path, monkeypatch, times, columns)
+
+
 def test_zero_return_no_restart_fails(tmp_path, monkeypatch):
-    times, columns = zero_return_waveforms(1.2e-6, 0.0, 2.7, 0.55)
+    times, columns = low_input_waveforms()
     columns[0][times > post.RETURN_S] = 0.0
-    write_wrdata(tmp_path / "zero_return.txt", times, columns)
-    write_settled(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "zero_return"]) == 1
+    assert low_input_fails(tmp_path, monkeypatch, times, columns)
 
 
-def test_zero_return_missing_settled_run_fails(tmp_path, monkeypatch):
-    times, columns = zero_return_waveforms(1.2e-6, 0.0, 2.7, 0.55)
-    write_wrdata(tmp_path / "zero_return.txt", times, columns)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "zero_return"]) == 1
+def test_zero_return_short_run_fails(tmp_path, monkeypatch):
+    times, columns = low_input_waveforms()
+    kept = times < post.RETURN_S + 15e-6
+    assert low_input_fails(tmp_path, monkeypatch, times[kept], [column[kept] for column in columns])
 
 
-def test_zero_return_garbled_file_fails(tmp_path, monkeypatch):
-    (tmp_path / "zero_return.txt").write_text("0 1 0 2 0 3 0 4\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "zero_return"]) == 1
+def test_zero_return_left_in_the_slow_mode_fails(tmp_path, monkeypatch):
+    # done never lowered, so the zero input would meet the slow loop
+    times, columns = low_input_waveforms()
+    columns[5][times > 40.6e-6] = 3.3
+    assert low_input_fails(tmp_path, monkeypatch, times, columns)
+
+
+def test_low_input_fast_mode_at_the_reference_fails(tmp_path, monkeypatch):
+    times, columns = low_input_waveforms()
+    columns[5][(times > 660e-6) & (times < 670e-6)] = 0.0
+    assert low_input_fails(tmp_path, monkeypatch, times, columns)
 
 
 def mismatch_waveforms(level, settled):
@@ -459,18 +476,6 @@ def test_mismatch_stopped_output_fails(tmp_path, monkeypatch):
     assert post.main(["post", "mismatch"]) == 1
 
 
-def test_zero_return_reference_from_settled_run(tmp_path, monkeypatch, capsys):
-    # the second run's half scale before the zero input runs 2% slow, as in the fast mode
-    times, columns = zero_return_waveforms(1.2e-6, 0.02, 2.7, 0.55)
-    write_wrdata(tmp_path / "zero_return.txt", times, columns)
-    write_settled(tmp_path, 510e3)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "zero_return"]) == 0
-    got = figures(capsys.readouterr().out)
-    assert got["freq_settled_khz"] == pytest.approx(510.0, rel=1e-4)
-    assert got["freq_error_pct"] == pytest.approx(0.0, abs=0.01)
-
-
 def sequencing_waveforms(mean_step, tau, done_at, balance=0.012, level=-0.010):
     times = np.arange(0, 130e-6, 5e-9)
     running = times >= 11e-6
@@ -524,7 +529,7 @@ def test_sequencing_missing_column_fails(tmp_path, monkeypatch):
     assert post.main(["post", "sequencing"]) == 1
 
 
-@pytest.mark.parametrize("bench", ["balance_check", "fullscale", "low_input", "zero_return", "mismatch"])
+@pytest.mark.parametrize("bench", ["balance_check", "fullscale", "low_input", "mismatch"])
 def test_missing_file_fails(bench, tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", bench]) == 1
