@@ -15,6 +15,49 @@ Kept
 - The jitter deck's search runs with KLU, and Sparse is taken only for the two noise analyses, by an option set after the deck's last reset. At ss_cold the noise analyses took 15 s.
 - The loop bench steps VMID at 100 us and ends at 250 us, in place of 150 and 400 us. The fast loop has settled well before 100 us, and its response to the step within about 60 us. Phase margin 75.2 deg at tt and 74.2 deg at ss_cold, against 75.2 and 74.4 deg in the CI run of commit f1efd57.
 - The mismatch deck runs with reltol 2e-4 and a 10 ns step limit: 123,645 iterations against 160,253 for the nominal run, and mean_offset_mv 9.81 against 9.52 mV. Its 30 samples ran through in the CI run of commit a3a650a.
+- The zero-return sequence runs in the low_input deck after its 1% step, in place of the zero_return deck's two runs, so that both benches share one power-up, code search and settling (commit 486f883). The input returns to half scale at 651 us, and its frequency in the slow mode over 661 to 676 us is the reference of zero_return_frequency. DONE then falls at 676 us, which returns the loop to the fast mode at the next SW edge without a preset of C2, and the fast loop settles at half scale until 716 us. The input goes to zero where the first down ramp after 716 us passes 0.55 VDD, DONE rises again at 776 us and the input returns at 976 us, so the zero input lasts 60 us in the fast mode and 200 us after DONE, as before. At tt the two old decks took 570,371 Newton iterations (low_input 254,840, zero_return 125,105 and 190,426) and the merged deck 442,437, 22% fewer, or 152.3 and 118.1 million device evaluations over the 267 MOS devices of either netlist. The figures below are single runs of ``signoff sim signoff/fenrampvfc.toml low_input --corner CORNER`` (extracted core, the compensation schematic), the old decks at commit 3990d73 and the CI column from the run of commit e2f481c (the datasheet's rows), whose figures the run of 52ed15b repeated.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt, old decks
+       - tt, merged
+       - ss_cold, merged (CI)
+       - ff_cold, merged (CI)
+     * - ve_ripple_mv
+       - 16.00
+       - 16.00
+       - 15.11 (15.11)
+       - 17.26 (17.26)
+     * - inl_pct
+       - 0.1865
+       - 0.1865
+       - 0.1801 (0.1801)
+       - 0.1785 (0.1785)
+     * - first_edge_us
+       - 1.038
+       - 1.021
+       - 0.946 (0.989)
+       - 0.985 (0.979)
+     * - freq_error_pct
+       - 0.045
+       - 0.055
+       - 0.079 (0.095)
+       - -0.015 (-0.026)
+     * - swing_margin_v
+       - 0.272
+       - 0.264
+       - 0.220
+       - 0.347
+     * - Newton iterations
+       - 570,371
+       - 442,437
+       - 437,159
+       - 480,179
+
+  The transfer's figures are those of the old deck to the last digit, since the run is the same up to 651 us. Up to the input's return the hold's trace follows the old one within a few mV at tt (VD 3.299 V before DONE, 1.833 V at the return, against 3.300 and 1.834 V). The reference drifts by under 0.02% over its window at every corner, as the slow mode's mean still moves there, and the fast mode's mean settles within 0.1 mV by 706 us. A first cut stepped the input to zero at 716 us, a fixed time, which at tt came just after an upper reversal. The triangle then rested above VMID, VD ran to ground, where the hold does not act, and the figures read a first edge of 1.28 us and a swing margin of 0.075 V. The zero_return deck's step at 70 us had come in the middle of a down ramp at tt by chance, so the merged deck times the step on the ramp.
+
 
 Tried and not kept
 ------------------
