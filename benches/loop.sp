@@ -18,7 +18,10 @@ Xload fout_load fout vddl 0 sg13g2_buf_1
 
 .control
 save v(xcore.tri) v(xcore.fout_h) v(vdd) v(xcore.ve)
-tran 5n 250u 0 10n
+* the mean has settled within 0.01 mV about 70 us after the step, so the run ends at 220 us, whose
+* last fifth of periods gives the final value; a 20 ns step limit, as in the low-input deck, since the
+* figure is a mean over whole periods and not an edge's time
+tran 5n 220u 0 20n
 rusage all
 wrdata loop.txt v(xcore.tri) v(xcore.fout_h) v(vdd) v(xcore.ve)
 .endc
