@@ -16,3 +16,9 @@ build/crossings/%.log: crossings_force | cosim extracted
 		--out build/crossings/$* > $@.part 2>&1; status=$$?; mv $@.part $@; exit $$status
 
 crossings_force:
+
+# the mismatch deck's start of the slow path, from a settled nominal run at tt
+.PHONY: slow-start
+slow-start: | cosim extracted
+	signoff sim $(CROSSINGS_CONFIG) slow_start --corner tt --out build/slow-start
+	$(PYTHON) -m fenrampvfc.slow_start build/slow-start/spec/slow_start/tt/slow_start.txt benches/slow_start.inc

@@ -214,7 +214,7 @@ def fullscale(folder):
 
 
 # vd held from the start, read at the end
-MISMATCH_END_S = 60e-6
+MISMATCH_END_S = 40e-6
 
 
 def mismatch(folder):
@@ -224,6 +224,8 @@ def mismatch(folder):
                                            MISMATCH_END_S)
     report("mean_held_mv", 1e3 * (mean - vdd / 2))
     report("current_held_pa", 1e12 * current)
+    # how far the estimate reaches from the held mean, which the slow path's linear range must cover
+    report("hold_distance_mv", 1e3 * (settled - mean))
     report("mean_offset_mv", 1e3 * (settled - vdd / 2))
 
 

@@ -458,11 +458,12 @@ def test_low_input_fast_mode_at_the_reference_fails(tmp_path, monkeypatch):
 
 
 def mismatch_waveforms(level, settled):
-    """vd held from the start until 60 us, the mean at level and the current 88 nS (settled - level)."""
-    times = np.arange(0, 63e-6, 2e-9)
+    """vd held from the start to the deck's end, the mean at level and the current 88 nS (settled - level)."""
+    end = post.MISMATCH_END_S
+    times = np.arange(0, end + 3e-6, 2e-9)
     phase = times * 1e6 - 0.3
     shape = np.abs(2 * (phase % 1.0) - 1) - 0.5
-    mean, held = held_levels(times, np.zeros_like(times), [(0.0, 60e-6, post.HELD_READ_S, level)], settled, 88e-9)
+    mean, held = held_levels(times, np.zeros_like(times), [(0.0, end, post.HELD_READ_S, level)], settled, 88e-9)
     held = held + 20e-9 * shape
     return times, [1.65 + mean + 1.65 * shape, square_from_phase(phase), 3.3 * np.ones_like(times), held]
 
@@ -481,6 +482,7 @@ def test_mismatch_known(tmp_path, monkeypatch, capsys, level, settled):
     assert got["mean_held_mv"] == pytest.approx(1e3 * level, abs=0.02)
     assert got["current_held_pa"] == pytest.approx(1e12 * 88e-9 * (settled - level), rel=2e-3)
     assert got["mean_offset_mv"] == pytest.approx(1e3 * settled, abs=0.05)
+    assert got["hold_distance_mv"] == pytest.approx(1e3 * (settled - level), abs=0.05)
 
 
 def test_mismatch_with_vd_fails(tmp_path, monkeypatch):
@@ -507,7 +509,7 @@ def test_mismatch_garbled_file_fails(tmp_path, monkeypatch):
 
 def test_mismatch_stopped_output_fails(tmp_path, monkeypatch):
     times, columns = mismatch_waveforms(0.002, -0.004)
-    columns[1][times > 58e-6] = 0.0
+    columns[1][times > post.MISMATCH_END_S - 2e-6] = 0.0
     write_wrdata(tmp_path / "mismatch.txt", times, columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "mismatch"]) == 1
