@@ -13,15 +13,23 @@ Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code=14 finish
 Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
 Xload fout_load fout vddl 0 sg13g2_buf_1
 
-* vd held from the start vd_offset above vmid, where the slow mode balances without mismatch, so that a
-* sample's balance lies within the slow path's linear range; the meter reads the net current into vd
+* vd held from the start vd_offset above vmid, where the slow mode balances without mismatch; the meter
+* reads the net current into vd
 * the level rises with the supplies, since a hold above a rail still at zero stopped some samples before
-* their first time point; at another corner vd_offset is the fullscale bench's vd_slow_mv less its
-* vmid_offset_mv there
-.param vd_offset=0.095
-Vhold_level hold_level vmid pwl(0 0 1u {vd_offset})
+* their first time point
+* a sample's thresholds move its mean at that level by several millivolts, so the hold is shifted twice
+* on the sample's own mean until the mean sits at mean_target, near the slow mode's balance without
+* mismatch, where benches/slow_start.inc was taken; the held current then reads only the sample's own
+* offset over the slow path's transconductance
+* at another corner vd_offset and mean_target are the fullscale bench's vd_slow_mv less its vmid_offset_mv,
+* and its mean_slow_mv, there
+.param vd_offset=0.095 mean_target=0.0105 vd_per_mean=1.05
+Vhold_level hold_start vmid pwl(0 0 1u {vd_offset})
+Vhold_shift hold_level hold_start 0
 Rhold hold_level hold_node 1k
 Vhold_meter xcore.xcompensation.vd hold_node 0
+Vtarget target 0 {mean_target}
+Vslope slope 0 {vd_per_mean}
 
 * start of the slow path
 * from power-up its 10 nA stacks take about 20 us to come up and the fast path 14 us to fade, and the
@@ -35,12 +43,12 @@ Rstart_fade start_off xcore.xcompensation.fade 1e15
 Rstart_gtail start_off xcore.xcompensation.gtail 1e15
 
 .control
-save v(xcore.tri) v(xcore.fout_h) v(vdd) i(vhold_meter)
+save v(xcore.tri) v(xcore.fout_h) v(vdd) i(vhold_meter) v(target) v(slope)
 * reltol 2e-4 and a 10 ns step limit moved the nominal figure by 0.3 mV against 1e-4 and 5 ns, for 23%
 * fewer Newton iterations; the figure is a mean and a current over whole periods, not an edge's time
 option reltol=2e-4
 stop when time > 4.5u
-tran 2n 40u 0 10n
+tran 2n 43u 0 10n
 alter rstart_fade = 10k
 alter rstart_gtail = 10k
 delete all
@@ -49,10 +57,24 @@ resume
 alter rstart_fade = 1e15
 alter rstart_gtail = 1e15
 
-* the next reversal after 6 us
-delete all
-stop when time > 6u
-resume
+* the hold shifted on the mean over the last whole period before 7 us and before 9 us
+let shift = 0
+foreach pause 7u 9u
+  delete all
+  stop when time > $pause
+  resume
+  let start_level = 0.5 * v(vdd)[length(time) - 1]
+  meas tran shift_to when v(xcore.fout_h)=start_level rise=last
+  let shift_back = shift_to - 1.5e-6
+  meas tran shift_from when v(xcore.fout_h)=start_level rise=1 td=$&shift_back
+  meas tran shift_mean avg v(xcore.tri) from=shift_from to=shift_to
+  let shift = shift + (v(target)[0] - (shift_mean - start_level)) * v(slope)[0]
+  alter vhold_shift dc = $&shift
+end
+let shift_mv = 1e3 * shift
+echo "hold_shift_mv = $&shift_mv"
+
+* the next reversal
 delete all
 let start_level = 0.5 * v(vdd)[length(time) - 1]
 if v(xcore.fout_h)[length(time) - 1] > start_level
