@@ -34,9 +34,9 @@ Vslope slope 0 {vd_per_mean}
 * start of the slow path
 * from power-up its 10 nA stacks take about 20 us to come up and the fast path 14 us to fade, and the
 * held current then settles with a time constant near 8 us; so the stacks and the slow filter start at
-* their settled levels without mismatch and are let go at a reversal after 6 us, where the filter's
-* ripple crosses its mean, and the fast mirrors' fade and tail gate are pulled to ground for 0.5 us once
-* the mode has switched
+* their settled levels without mismatch and are let go at the first reversal after the hold's shifts,
+* where the filter's ripple crosses its mean, and the fast mirrors' fade and tail gate are pulled to
+* ground for 0.5 us once the mode has switched (see the note on the mismatch sample's start)
 .include $ROOT/benches/slow_start.inc
 Vstart_off start_off 0 0
 Rstart_fade start_off xcore.xcompensation.fade 1e15
@@ -48,7 +48,7 @@ save v(xcore.tri) v(xcore.fout_h) v(vdd) i(vhold_meter) v(target) v(slope)
 * fewer Newton iterations; the figure is a mean and a current over whole periods, not an edge's time
 option reltol=2e-4
 stop when time > 4.5u
-tran 2n 43u 0 10n
+tran 2n 40u 0 10n
 alter rstart_fade = 10k
 alter rstart_gtail = 10k
 delete all

@@ -135,6 +135,7 @@ The whole `.ci/run` took 49 minutes for commit 52ed15b and 68 minutes for commit
     make model-records   # the model's records, too long for CI (doc/model.rst)
     make plots       # the datasheet's curves, from the startup bench at tt and the model's records
     make -j2 -k crossings   # every block's bench at the crossing corners, outside CI (doc/crossings.rst)
+    make slow-start  # benches/slow_start.inc, the mismatch deck's start of the slow path, from a settled run at tt
 
 The slow mode's balance that the fullscale bench predicts is checked by hand with `signoff sim benches/crossings.toml balance_check --corner CORNER --at code=N --at vd_offset=V`, where N and V are that bench's trim_code and vd_slow_mv (in volts) at the corner.
 
