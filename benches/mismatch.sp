@@ -57,9 +57,10 @@ resume
 alter rstart_fade = 1e15
 alter rstart_gtail = 1e15
 
-* the hold shifted on the mean over the last whole period before 7 us and before 9 us
+* the hold shifted on the mean over the last whole period before 7 us and before 11 us, since the mean
+* takes about three periods to follow a shift
 let shift = 0
-foreach pause 7u 9u
+foreach pause 7u 11u
   delete all
   stop when time > $pause
   resume

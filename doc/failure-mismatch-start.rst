@@ -16,8 +16,8 @@ Failures on the way
 Fix
 ---
 
-The deck drives the slow path's filter (100 Ohm) and both stacks (10 kOhm each) to their settled levels without mismatch, with the supplies, from ``benches/slow_start.inc``. That file is written by ``make slow-start`` from a 150 us run of ``benches/slow_start.sp`` at tt. The mode switches at the first SW edge after DONE at 3 us, and the fast mirrors' fade node and tail gate are pulled to ground over 4.5 to 5 us, which the part does by itself over about 14 us. The hold starts 95 mV above the VMID pin and rises with the supplies. At 7 us and again at 9 us it is shifted by 1.05 times the distance from the sample's own mean over the last period to the nominal held mean (10.5 mV), so that every sample is held near the slow mode's balance. The slow path's nodes are let go at the next reversal, and the held current is read over 36 to 40 us.
+The deck drives the slow path's filter (100 Ohm) and both stacks (10 kOhm each) to their settled levels without mismatch, with the supplies, from ``benches/slow_start.inc``. That file is written by ``make slow-start`` from a 150 us run of ``benches/slow_start.sp`` at tt. The mode switches at the first SW edge after DONE at 3 us, and the fast mirrors' fade node and tail gate are pulled to ground over 4.5 to 5 us, which the part does by itself over about 14 us. The hold starts 95 mV above the VMID pin and rises with the supplies. At 7 us and again at 11 us it is shifted by 1.05 times the distance from the sample's own mean over the last period to the nominal held mean (10.5 mV), so that every sample is held near the slow mode's balance. The mean takes about three periods to follow a shift, and a second shift at 9 us, read halfway through that, overshot: samples 1 and 2 were held 2.0 and 4.5 mV above the target, and the filter's start, taken at the target, then relaxed until after 43 us. The slow path's nodes are let go at the next reversal, and the held current is read over 36 to 40 us.
 
-The nominal reads 9.70 mV against 9.64 mV from the 150 us hold, with a hold distance of -0.66 mV and 88,706 Newton iterations against 123,645 for the 60 us deck. Samples 1 and 2 read 10.06 and 10.44 mV with hold distances of -2.5 and -4.6 mV. Held without the shift (distances +7.0 and +14.6 mV) they read 9.62 and 9.72 mV, and a line through each sample's two readings puts the value at zero distance near 9.94 and 10.27 mV. The old 60 us deck read these samples at 10.07 and 10.26 mV. Without the shift a run of 16 samples at ss_cold spread the hold distance from -19 to +27 mV, and one at ff_cold from -22 to +36 mV (vd_offset 0.143 and 0.243 V, the old hold, outside CI).
+The nominal reads 9.73 mV against 9.64 mV from the 150 us hold, with a hold distance of -0.85 mV and 82,492 Newton iterations against 123,645 for the 60 us deck. Samples 1 and 2 read 9.99 and 10.23 mV with hold distances of -0.66 and -0.51 mV. Held without the shift (hold distances +7.0 and +14.6 mV) they read 9.62 and 9.72 mV, and held 2.5 and 4.6 mV above their balance (the shift at 9 us) 10.06 and 10.44 mV, so a line through each sample's readings puts its value at zero distance near 9.94 and 10.27 mV. The old 60 us deck read these samples at 10.07 and 10.26 mV. Without the shift a run of 16 samples at ss_cold spread the hold distance from -19 to +27 mV, and one at ff_cold from -22 to +36 mV (vd_offset 0.143 and 0.243 V, the old hold, outside CI).
 
 At another corner the deck takes that corner's vd_offset and mean_target (``--at``), from the fullscale bench there. The filter and stacks still start at tt's levels, so a sample there settles later than at tt.
