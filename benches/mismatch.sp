@@ -13,16 +13,12 @@ Xdrive trim0 trim1 trim2 trim3 trim4 sel en done vddl 0 vfc_drive code=14 finish
 Xcore vin vfs vmid ibias en done sel trim0 trim1 trim2 trim3 trim4 fout vddl vdd 0 vfc_core
 Xload fout_load fout vddl 0 sg13g2_buf_1
 
-* vd held from the start vd_offset above vmid, where the slow mode balances without mismatch; the meter
-* reads the net current into vd
-* the level rises with the supplies, since a hold above a rail still at zero stopped some samples before
-* their first time point
-* a sample's thresholds move its mean at that level by several millivolts, so the hold is shifted twice
-* on the sample's own mean until the mean sits at mean_target, near the slow mode's balance without
-* mismatch, where benches/slow_start.inc was taken; the held current then reads only the sample's own
-* offset over the slow path's transconductance
-* at another corner vd_offset and mean_target are the fullscale bench's vd_slow_mv less its vmid_offset_mv,
-* and its mean_slow_mv, there
+* vd held vd_offset above vmid, where tt balances without mismatch, the level rising with the supplies
+* (a hold above a rail still at zero stopped some samples at their first time point); the meter reads the
+* net current into vd
+* the hold is then shifted twice on the sample's own mean to mean_target, near that balance, so that the
+* held current is read over a few millivolts only; at another corner both levels come from the fullscale
+* bench there (vd_slow_mv less vmid_offset_mv, and mean_slow_mv)
 .param vd_offset=0.095 mean_target=0.0105 vd_per_mean=1.05
 Vhold_level hold_start vmid pwl(0 0 1u {vd_offset})
 Vhold_shift hold_level hold_start 0

@@ -83,18 +83,18 @@ Recalibration
 Analog pins
 -----------
 
-VIN and VFS each see R1 to the integrator's virtual ground beside R2 + R3 to VMID, and SEL connects one of them at a time. VMID takes the input's current back. The table gives the load of each analog pin at full scale, with the testbenches' sources (1 kOhm on VIN and on VFS, both stacked on a 500 Ohm VMID source, and 10 uA into IBIAS). Currents are positive into the pin and are averaged over whole output periods. VFS carries current only while SEL is high, so its figure is taken over the last eight output periods before DONE, during the calibration search. The figures come from ``signoff sim signoff/fenrampvfc.toml fullscale`` and ``startup`` at tt on the circuit of commit 3990d73 (extracted core). The other corners are added from the CI run.
+VIN and VFS each see R1 to the integrator's virtual ground beside R2 + R3 to VMID, and SEL connects one of them at a time. VMID takes the input's current back. The table gives the load of each analog pin at full scale, with the testbenches' sources (1 kOhm on VIN and on VFS, both stacked on a 500 Ohm VMID source, and 10 uA into IBIAS). Currents are positive into the pin and are averaged over whole output periods. VFS carries current only while SEL is high, so its figure is taken over the last eight output periods before DONE, during the calibration search. The figures come from the CI run of commit 89038a7 (extracted core).
 
 .. include:: datasheet_pins.rst
 
-VMID's peak-to-peak current is set by spikes of 1 to 5 ns at the reversals of the triangle, which reach -70 uA and +67 uA at tt. Between the spikes the current steps by 20 uA at each reversal (fullscale testbench at tt, same run).
+VMID's peak-to-peak current is set by spikes of 1 to 5 ns at the reversals of the triangle, which reached -70 uA and +67 uA at tt. Between the spikes the current steps by 20 uA at each reversal (fullscale testbench at tt, a single run on the circuit of commit 3990d73, read from its waveforms).
 
-A source resistance Rs on VIN that VFS does not share reads as a gain error of Rs/Rin, where Rin is VIN's resistance to VMID in the table. The calibration runs on VFS and cannot remove it. Rs must therefore stay under 0.1 % of the smallest Rin over the corners to keep the gain error under 0.1 %, that is under 50 Ohm at tt, and this must hold at the largest value that the source's own temperature coefficient gives over -40 to 125 C. Rin follows rppd (+170 ppm/K, about 2.8 % over the temperature range), which the calibration does not see between calibrations, so the smallest Rin is expected at ff_cold, which is cold and has the fast passives. A source resistance shared by VIN and VFS, such as the testbenches' 1 kOhm, is taken out by the calibration at the temperature where it runs.
+A source resistance Rs on VIN that VFS does not share reads as a gain error of Rs/Rin, where Rin is VIN's resistance to VMID in the table. The calibration runs on VFS and cannot remove it. Rs must therefore stay under 0.1 % of the smallest Rin over the corners to keep the gain error under 0.1 %, that is under 44 Ohm (Rin 44.7 kOhm at ff_cold, 50.1 kOhm at tt), and this must hold at the largest value that the source's own temperature coefficient gives over -40 to 125 C. Rin follows rppd (+170 ppm/K, about 2.8 % over the temperature range), which the calibration does not see between calibrations, so it is smallest cold and with the fast passives. A source resistance shared by VIN and VFS, such as the testbenches' 1 kOhm, is taken out by the calibration at the temperature where it runs.
 
 Characteristics
 ---------------
 
-The table gives every row of the specification and of the project's own configuration, with its limit and its figure at each corner. Corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C, fast passives) and sf_cold (3.0 V, -40 C, typical passives); the ss corners take the slow passives. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted layout. The compensation loop, bias and level shifters are not drawn and are simulated from their schematics with estimated wire loads. An empty cell is a corner that the row is not judged at. The figures come from ``.ci/run`` on a clean clone of commit e2f481c, which met every row and ended SIGNOFF PASS. The triangle's mean is judged where the slow mode settles: mean_settling against the slow mode's balance at the corner, and the mismatch row at each sample's balance, both found with VD held by the testbench.
+The table gives every row of the specification and of the project's own configuration, with its limit and its figure at each corner. Corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C, fast passives) and sf_cold (3.0 V, -40 C, typical passives); the ss corners take the slow passives. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted layout. The compensation loop, bias and level shifters are not drawn and are simulated from their schematics with estimated wire loads. An empty cell is a corner that the row is not judged at. The figures come from ``.ci/run`` on a clean clone of commit 89038a7, which met every row and ended SIGNOFF PASS. The triangle's mean is judged where the slow mode settles: mean_settling against the slow mode's balance at the corner, and the mismatch row at each sample's balance, both found with VD held by the testbench.
 
 .. include:: datasheet_rows.rst
 
@@ -126,4 +126,4 @@ Not simulated
 - Noise is an estimate from ``.noise`` of the held integrator and node X, since ngspice's devices are silent in transient.
 - The crossings of the specification's ranges that the corners above leave out were run once each outside CI; their results are in the crossings note.
 - The second full-scale range selected by a pin is not built.
-- The startup and mismatch testbenches find the slow mode's balance from one held level over the slow path's transconductance of 88 nS, which the fullscale testbench measures at 69 to 101 nS over the corners, so their balance is an estimate within about 2 mV. The fullscale testbench measures it from two held levels.
+- The startup testbench finds the slow mode's balance from one held level over the slow path's transconductance of 88 nS, which the fullscale testbench measures at 69 to 101 nS over the corners, so its balance is an estimate within about 2 mV. The mismatch testbench shifts each sample's hold onto the sample's own mean until it sits within about a millivolt of the balance, so the same error there is about a tenth of a millivolt. The fullscale testbench measures the balance from two held levels.

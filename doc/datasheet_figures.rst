@@ -28,7 +28,7 @@
      - extracted core, circuit of commit 56f46fa, ``signoff sim benches/crossings.toml sequencing --corner tt``
    * - Triangle mean at full scale without mismatch, in mV from VDD/2: the fast mode's balance, the mean after DONE and the slow mode's balance
      - tt +2.9, -3.3, +9.0; ss_hot -1.0, -3.8, +9.4; ss_cold +3.2, -4.5, +7.0; ff_cold +5.5, -4.4, +9.8; sf_cold +3.0, -2.7, +7.4; the VMID pin itself sits 6.7 to 10.0 mV above VDD/2 on the testbench's 500 Ohm source
-     - extracted core, each corner's calibrated code, ``.ci/run`` on commit e2f481c (fullscale: mean_fast_mv, mean_offset_mv, mean_slow_mv, vmid_offset_mv)
+     - extracted core, each corner's calibrated code, ``.ci/run`` on commit 89038a7, the same figures as on commit e2f481c (fullscale: mean_fast_mv, mean_offset_mv, mean_slow_mv, vmid_offset_mv)
    * - Frequency drift after a 25 C calibration, tt process, 3.3 V
      - -251 ppm/C on average from -40 to 125 C: +1.41% at -40 C (1.0083 MHz) and -2.74% at 125 C (0.9671 MHz) against 0.9943 MHz at 25 C, code 15 held
      - model with parameters from block simulations of the extracted core at each temperature, ``make model-temperature`` on commit 6b6d930

@@ -60,7 +60,7 @@ Before design work the architecture was checked for faults that a concrete case 
    * - Below about 2.5% of full scale the compensation loop follows the triangle and corrupts the frequency.
      - high
      - A slow mode after DONE and a hold; see the second round below (findings 11 and 20 there).
-     - low_input and zero_return benches, rows of the project's own
+     - low_input bench, which since the fourth round also runs the return from zero input, rows of the project's own
      - see the second round
    * - The core is never laid out, checked or extracted as one circuit, so a swapped wire between leaves or 25 fF of V- to TRI coupling passes every check.
      - high
@@ -69,7 +69,7 @@ Before design work the architecture was checked for faults that a concrete case 
      - SIGNOFF PASS for vfc_oscillator and vfc_opamp; V- carries 93.6 fF of wiring, 4.3 fF of it to TRI (0.2% of C1)
    * - INL is measured at code 14, which understates the loop-delay INL at corners that calibrate to another code.
      - medium
-     - fullscale, linearity, jitter, low_input and zero_return find the corner's calibrated code by a search in the deck (second round, finding 13).
+     - fullscale, linearity, jitter and low_input (with zero_return until the fourth round) find the corner's calibrated code by a search in the deck (second round, finding 13).
      - the benches' trim_code figures
      - see the second round
    * - A model that reads too low passes both model agreement rows, which have only a maximum.
@@ -105,11 +105,11 @@ The first cut was read again as netlists and waveforms, run by ``.ci/run`` on a 
    * - After 300 us at zero input the first edge came 12.9 us after the input returned, and the next 30 us read 1.6% low.
      - medium
      - A hold on VD (finding 20).
-     - zero_return bench at tt, ss_cold and ff_cold (rows zero_return_edge and zero_return_frequency)
+     - zero-return sequence at tt, ss_cold and ff_cold, in the low_input bench since the fourth round (rows zero_return_edge and zero_return_frequency)
      - first edge 0.92 us after the return and the frequency 20 us later +0.03% from its settled value at tt, both thresholds inside the op-amp's swing by 0.35 V (signoff sim ... zero_return --corner tt, extracted core, before the VMID decoupling); ss_cold and ff_cold are judged in the CI run (README)
    * - The full-scale benches ran at code 14 at every corner, where the calibration picks 3 at ss_hot, 4 at ss_cold and 28 at ff_cold.
      - medium
-     - fullscale, linearity, jitter, low_input and zero_return find the corner's code in the deck: runs at codes 0 and 31 give the period's line in the code, then the interpolated code and its nearer neighbour decide, keeping the period nearest 1 us. The mismatch bench stays at tt and code 14.
+     - fullscale, linearity, jitter and low_input (with zero_return until the fourth round) find the corner's code in the deck: runs at codes 0 and 31 give the period's line in the code, then the interpolated code and its nearer neighbour decide, keeping the period nearest 1 us. The mismatch bench stays at tt and code 14.
      - the benches' trim_code against the startup bench's
      - fullscale and startup agree within one code: 15 and 14 at tt, 3 and 3 at ss_hot, 5 and 5 at ss_cold, 29 and 28 at ff_cold, 15 and 15 at sf_cold (CI run of commit e2f481c)
    * - Each reversal kicks VMID by 270 mV for 0.3 ns through M1's gate into the 500 Ohm reference, and td read 6.2 to 10.3 ns against 7 ns.
@@ -145,7 +145,7 @@ The first cut was read again as netlists and waveforms, run by ``.ci/run`` on a 
    * - A hold on a fixed VD window fails some corner, and without one a part parked at zero restarts late.
      - high
      - A replica of the first inverter at an eighth of its width, biased from the live VE at VDD/2, drives a clamp that stops VD where the threshold reaches the op-amp's swing. The hold acts once DONE is high, since the fast loop's ripple at 10% input reaches its limit. The lower limit is left out, because the first inverter's threshold flattens out there as M4 saturates, and a lower clamp conducted at the balance at ff_cold.
-     - zero_return bench, which parks the input at zero until DONE rises and for 200 us after
+     - zero-return sequence (low_input bench since the fourth round), which parks the input at zero until DONE rises and for 200 us after
      - at tt the part restarts within 0.92 us after 200 us at zero; the loop bench in the fast mode reads 75.5 deg at tt with the hold gated by DONE, where it read 0 deg with the hold always on
    * - The startup fixes of the plan still missed the 8-minute budget, and a bisection for the code would cost some 70 CPU-minutes.
      - high
@@ -183,3 +183,53 @@ The slow mode's settled mean was read again on the built circuit, with runs made
      - the CI run's own times; the note on the CI run time records each attempt
      - CI run of commit a3a650a: 60.5 minutes, with more of the session's own simulations on the machine at times; CI runs of commits e2f481c and 52ed15b, the same benches with nothing else on the machine: 68 and 48.8 minutes. The 35-minute target is missed and listed as bench_runtime
 
+
+Fourth round
+------------
+
+The sign-off's cost and the analog pins' loads were read against the folders of the CI run of commit 3990d73 (run times, ``rusage all``, netlists) and the cells, and runs of the built circuit were made outside the benches' corners and seeds. Results are from ``.ci/run`` on a clean clone of commit 89038a7 unless a single run is named, extracted core, the compensation, bias and shifters from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 28 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - A bench sum of 11,000 s would not land on 2 cores of a slower machine: with about 750 s for the rest of ``.ci/run`` it comes to about 104 minutes there, and to about 150 minutes on a machine 1.45 times slower.
+     - high
+     - 11,000 s stays the target, with an aim of 8,000 s, and where cuts that keep coverage cannot reach them the residual risk is stated.
+     - the README's run-time table from the CI run, with the 2-core figure
+     - not met: the bench runs summed 13,202 s (12,641 s on commit d420fde) against 17,020 s before, and ``.ci/run`` took 42.0 minutes; on 2 cores of the same machine it would take about 122 minutes, past CI's 120, and about 178 on a machine 1.45 times slower. Listed as bench_runtime
+   * - Newton iterations do not follow the cost when the circuit grows (0.25 ms an iteration for the oscillator alone, 1.13 ms for the whole circuit), the jitter deck printed no ``rusage``, and the model's decks counted only their last transient.
+     - medium
+     - The budget is kept in device evaluations, with ``rusage all`` after every transient and before any ``reset`` in every deck, and a ledger per deck.
+     - the ledger in the note on the CI run time
+     - every deck prints ``rusage all`` after each transient (jitter, the model bench's three decks and the block decks added); the ledger gives each deck at tt before and after, and the CI run's sums
+   * - The named cuts cannot close the budget once the second range lands: the sum needed 6,020 s off, and shared starts save at most about 2,350 s.
+     - high
+     - The cuts land before the second range, each in the ledger.
+     - the ledger; the CI run's sum
+     - the cuts landed before the second range: 10.34 million iterations and about 2,360 million device evaluations over every transient, against about 2,860 million for the decks that printed them in the run of commit 3990d73; the ledger gives each deck before and after
+   * - The startup deck's 8 minutes a corner is missed with no cut named: 519 to 567 s a corner, 760 to 869 s on a slower machine.
+     - medium
+     - Its real cost stands in the sum and in its time-out, since its start cannot be shared and the clock stays a square wave.
+     - startup's worst corner in the CI run
+     - 548 to 655 s a corner (ff_cold), unchanged by this change, against 480 s; listed as startup_runtime, and its time-out is back to the default 30 minutes, of which its slowest corner used 36%
+   * - The fullscale bench cannot give VFS's load, since it holds SEL low, and VMID's mean current hides the steps at each reversal.
+     - medium
+     - VFS's current from the startup bench over the last eight periods before DONE, with SEL high; VMID's peak-to-peak current printed beside its mean.
+     - fullscale and startup printing the pins' currents at every corner; the datasheet's pin loads
+     - VIN 13.0 to 19.5 uA (44.7 to 56.3 kOhm to VMID), VMID the same back with 88 to 192 uA peak to peak, VFS 13.0 to 19.5 uA during the search, IBIAS 0.89 to 0.99 V over the corners; the datasheet's pin table and the VIN source resistance for 0.1% (44 Ohm)
+   * - The mismatch deck held VD 95 mV above VMID, where tt balances, so away from tt a sample's estimate extrapolated the held current over a hundred millivolts or more.
+     - medium
+     - The hold is shifted twice on the sample's own mean, at 7 and 11 us, to where the slow mode balances without mismatch, so that only the sample's own offset is read over the slow path's transconductance; each sample prints its hold distance. At another corner the deck takes that corner's levels from the fullscale bench.
+     - mismatch bench printing hold_distance_mv; 16 samples at ss_cold and at ff_cold outside CI
+     - at tt in CI all 30 samples were held at means of 10.5 to 10.8 mV against the target of 10.5 mV, with hold distances of -4.4 to +2.9 mV. Outside CI with 16 samples each and the corners' levels from the fullscale bench: at ff_cold the hold distances were -2.6 to +8.6 mV (without the shift -22 to +36 mV) and the estimates 7.9 to 16.0 mV, sigma 2.0 mV; at ss_cold the first shift read the mean while the oscillator was still starting, the hold ended 11 to 18 mV from the balance (without the shift -19 to +27 mV), and the estimates read 2.8 to 9.9 mV, sigma 1.8 mV. The shift's slope and times are tt's, which ss_cold does not fit; the estimate there carries about a tenth of that distance
+   * - The mismatch deck drove VD to VMID + 95 mV at t = 0 while the supplies ramped from zero, and 2 of 16 samples at a slow cold corner stopped before their first time point.
+     - medium
+     - The hold's level rises with the supplies.
+     - mismatch samples converging at tt in CI and at ss_cold and ff_cold outside CI
+     - every start converged: 30 of 30 samples at tt in CI, 16 of 16 at ss_cold and 16 of 16 at ff_cold outside CI

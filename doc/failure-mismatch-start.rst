@@ -20,4 +20,4 @@ The deck drives the slow path's filter (100 Ohm) and both stacks (10 kOhm each) 
 
 The nominal reads 9.73 mV against 9.64 mV from the 150 us hold, with a hold distance of -0.85 mV and 82,492 Newton iterations against 123,645 for the 60 us deck. Samples 1 and 2 read 9.99 and 10.23 mV with hold distances of -0.66 and -0.51 mV. Held without the shift (hold distances +7.0 and +14.6 mV) they read 9.62 and 9.72 mV, and held 2.5 and 4.6 mV above their balance (the shift at 9 us) 10.06 and 10.44 mV, so a line through each sample's readings puts its value at zero distance near 9.94 and 10.27 mV. The old 60 us deck read these samples at 10.07 and 10.26 mV. Without the shift a run of 16 samples at ss_cold spread the hold distance from -19 to +27 mV, and one at ff_cold from -22 to +36 mV (vd_offset 0.143 and 0.243 V, the old hold, outside CI).
 
-At another corner the deck takes that corner's vd_offset and mean_target (``--at``), from the fullscale bench there. The filter and stacks still start at tt's levels, so a sample there settles later than at tt.
+At another corner the deck takes that corner's vd_offset and mean_target (``--at``), from the fullscale bench there. The filter and stacks still start at tt's levels, and the shift's slope and times are tt's. Run once outside CI with 16 samples at each corner (``signoff sim signoff/fenrampvfc.toml mismatch --corner CORNER --samples 16 --at vd_offset=V --at mean_target=M``, commit 89038a7): every start converged; at ff_cold (0.2434 V, 9.82 mV) the samples were held from 2.6 mV above to 8.6 mV below their estimates, which read 7.9 to 16.0 mV (sigma 2.0 mV); at ss_cold (0.143 V, 6.98 mV) the first shift read the mean while the oscillator was still starting, the holds ended 11 to 18 mV above the estimates, which read 2.8 to 9.9 mV (sigma 1.8 mV). In CI at tt the 30 samples were held within -4.4 to +2.9 mV of their estimates.

@@ -48,11 +48,13 @@ so an input that tracks the supply gives the same frequency at any supply. A slo
 | DONE | output | VDDL logic | calibration done, trim held |
 | TRIM[4:0] | output | VDDL logic | calibrated code, for test |
 
+VIN and VFS each load their source with about 45 to 56 kOhm to VMID over the corners, and VMID takes the input's current back, 13 to 19.5 uA on the mean at full scale, with spikes at each reversal. A source resistance on VIN that VFS does not share reads as a gain error of its ratio to that load, so it must stay under 44 Ohm for 0.1%. The datasheet's section on the analog pins gives each pin's load at every corner (CI run of commit 89038a7).
+
 C2 is preset only while EN is low, and a preset while VDD is still down leaves C2 empty. EN must therefore rise after the analog supply and references. With EN raised 8 us ahead of them the part still calibrated and settled within the limits at tt (DONE 66.6 us and the mean within 20 mV 66.0 us after EN, `signoff sim benches/crossings.toml sequencing --corner tt`, extracted core, commit 39a80b9, before the VMID decoupling), but no other corner was run that way.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit e2f481c with an empty HOME (26 December 2026, 06:35 to 07:44 UTC, with nothing else on the machine), which met every row, caught both planted faults of the configuration and ended SIGNOFF PASS for the IP and for both drawn cells. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted netlist. The compensation loop, the bias, the level shifters and the kit cells are schematic, since they are not drawn. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
+Figures from `.ci/run` on a clean clone of commit 89038a7 with an empty HOME (26 December 2026, 15:11 to 15:54 UTC, with nothing else on the machine), which met every row, caught both planted faults of the configuration and ended SIGNOFF PASS for the IP and for both drawn cells. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted netlist. The compensation loop, the bias, the level shifters and the kit cells are schematic, since they are not drawn. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
@@ -65,11 +67,11 @@ Figures from `.ci/run` on a clean clone of commit e2f481c with an empty HOME (26
 | duty_cycle | 48 to 52 % | 49.38 % | 49.15 % (ss_hot) | fullscale, calibrated code |
 | supply_current | at most 1 mA | 0.364 mA | (tt only) | fullscale, calibrated code |
 | jitter | at most 500 ps | 213 ps | 259 ps (ss_hot) | jitter, estimate from .noise |
-| mean_offset | -20 to 20 mV, 3 sigma | 4.7 to 15.0 mV | (tt, 30 samples) | mismatch, the slow mode's settled balance |
+| mean_offset | -20 to 20 mV, 3 sigma | 4.0 to 15.3 mV | (tt, 30 samples) | mismatch, the slow mode's settled balance |
 | opamp_stability | at least 45 deg | 64.0 deg | 49.9 deg (ss_cold) | opamp, drawn op-amp extracted |
-| loop_stability | at least 45 deg | 75.2 deg | 74.2 deg (ss_cold) | loop, fast mode |
+| loop_stability | at least 45 deg | 75.0 deg | 74.2 deg (ss_cold) | loop, fast mode |
 | model_fullscale | -1.5 to 1.5 % | -0.17 % | -0.64 % (ss_hot) | model against the extracted core |
-| model_midscale | -1.5 to 1.5 % | -0.13 % | -0.40 % (ss_hot) | model against the extracted core |
+| model_midscale | -1.5 to 1.5 % | -0.12 % | -0.39 % (ss_hot) | model against the extracted core |
 | model_inl_64 (stretch) | at most 0.2 %FS | 0.213 %FS | 0.375 %FS (ss_hot): missed, gates nothing | model, 64 points |
 | logic_bench | 0 failures | 0 | (no corners) | Verilator testbench around the model |
 | logic_reset | 0 unknown outputs | 0 | (no corners) | Icarus reset test |
@@ -78,8 +80,8 @@ Figures from `.ci/run` on a clean clone of commit e2f481c with an empty HOME (26
 | flow_violations | 0 | 0 | | OpenROAD flow, routed |
 | low_input_ripple (own row) | at most 30 mV | 16.0 mV | 17.3 mV (ff_cold) | low_input |
 | low_input_inl (own row) | at most 0.5 %FS | 0.186 %FS | 0.186 %FS (tt) | low_input |
-| zero_return_edge (own row) | at most 2 us | 1.04 us | 1.04 us (tt) | zero_return |
-| zero_return_frequency (own row) | -0.5 to 0.5 % | 0.05 % | 0.10 % (ss_cold) | zero_return |
+| zero_return_edge (own row) | at most 2 us | 1.02 us | 1.02 us (tt) | low_input, after the transfer |
+| zero_return_frequency (own row) | -0.5 to 0.5 % | 0.06 % | 0.08 % (ss_cold) | low_input, after the transfer |
 
 The drawn cells pass their own configurations in the same run (SIGNOFF PASS for `signoff/vfc_opamp.toml` and `signoff/vfc_oscillator.toml`): zero DRC errors, an LVS match, the drawn core's frequency at its calibrated code within 0.98 to 1.02 MHz at every corner, and each planted fault caught. The four planted faults of the IP are all caught in that run: R6 drawn as one unit (LVS), the Miller capacitor on VSS (opamp_stability), trim bits 3 and 4 crossed in the core (model_fullscale) and the neighbour step keeping the farther count (logic_bench). The core measures 116.7 by 611.9 um (`vfc_oscillator.area_um2` 71404 um2), the op-amp 75.9 by 101.4 um (7695 um2), and the routed calibration logic 162.7 by 162.7 um (26,486 um2). `doc/layout.rst` describes the floorplan and `doc/model.rst` the real-number model and its records.
 
@@ -87,7 +89,7 @@ Calibrated codes: 14 at tt, 3 at ss_hot, 5 at ss_cold, 28 at ff_cold and 15 at s
 
 ### The triangle's mean after calibration
 
-The part runs in the slow mode from DONE on, so the rows on the triangle's mean refer to where that mode settles. The fullscale bench finds it at every corner from VD held by a bench source at two levels, where the net current into VD vanishes (see the note on the slow mode's balance). The fast mode's balance, the mean in the first 10 us after DONE and the slow mode's balance, all without mismatch, at each corner's calibrated code:
+The part runs in the slow mode from DONE on, so the rows on the triangle's mean refer to where that mode settles. The fullscale bench finds it at every corner from VD held by a bench source at two levels, where the net current into VD vanishes (see the note on the slow mode's balance). The mismatch bench holds each sample's VD near its own balance, found by shifting the hold on the sample's own mean, and reads the sample's offset from the held current (see the note on the mismatch sample's start). The fast mode's balance, the mean in the first 10 us after DONE and the slow mode's balance, all without mismatch, at each corner's calibrated code:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
@@ -101,25 +103,24 @@ At the change of mode the mean steps down by 3 to 10 mV, and then moves up to th
 
 ### Run times
 
-Wall time of each bench in that run and in `.ci/run` on a clean clone of commit 52ed15b (07:47 to 08:36 UTC, nothing else on the machine), which read the same value for every row and ended SIGNOFF PASS for all three configurations, each with eight simulations at once on an 8-core machine: the slowest corner, and the sum over corners and samples. The run of e2f481c had time-outs of 30 minutes, except low_input and zero_return (60). From 52ed15b on, startup, fullscale and linearity have 60 minutes as well, since their slowest corners in the run of e2f481c (523 to 869 s) would pass half of 30 minutes on a machine twice as slow; their figures are unchanged by it.
+The sign-off is budgeted by the sum of its bench runs, since CI may run on a machine of this kind with only 2 cores, where the runs share 2 cores instead of 8: at most 11,000 s in a CI run on 8 cores, aim 8,000 s, and `.ci/run` within 35 minutes, aim 30. The cost is kept in device evaluations, the transient Newton iterations that every deck prints with `rusage all` times the MOS devices of its netlist (the ledger in the note on the CI run time). Wall time of each bench in the run of commit 89038a7 above, eight simulations at once on an 8-core machine with nothing else running, against the CI run of commit 3990d73 on a machine of the same kind:
 
-| Bench | Runs | Slowest run, 52ed15b (s) | Sum, 52ed15b (s) | Slowest run, e2f481c (s) | Sum, e2f481c (s) |
-|---|---|---|---|---|---|
-| mismatch | 30 | 190 (sample 18) | 5,141 | 279 (sample 26) | 7,142 |
-| startup | 5 | 583 (ff_cold) | 2,778 | 869 (ss_cold) | 4,187 |
-| fullscale | 5 | 528 (ff_cold) | 2,400 | 734 (ff_cold) | 3,394 |
-| linearity | 5 | 357 (ff_cold) | 1,614 | 523 (sf_cold) | 2,489 |
-| zero_return | 3 | 500 (ff_cold) | 1,404 | 655 (ff_cold) | 1,900 |
-| low_input | 3 | 402 (ff_cold) | 1,116 | 580 (ff_cold) | 1,571 |
-| model | 5 | 239 (ff_cold) | 959 | 370 (ff_cold) | 1,445 |
-| jitter | 5 | 199 (ff_cold) | 843 | 280 (ff_cold) | 1,187 |
-| loop | 5 | 177 (ff_cold) | 715 | 297 (ff_cold) | 1,111 |
-| flow | 1 | 174 | 174 | 247 | 247 |
-| logic | 1 | 17 | 17 | 24 | 24 |
-| opamp | 5 | 5 (ss_hot) | 12 | 8 (ss_hot) | 15 |
-| total | | | 17,174 | | 24,712 |
+| Bench | Runs | Slowest run (s) | Sum (s) | Newton iterations | Device evaluations (millions) | Sum, 3990d73 (s) |
+|---|---|---|---|---|---|---|
+| mismatch | 30 | 123 (sample 18) | 3,259 | 2,478,218 | 597 | 5,240 |
+| startup | 5 | 655 (ff_cold) | 2,971 | 1,986,816 | 527 | 2,689 |
+| fullscale | 5 | 491 (ff_cold) | 2,147 | 1,706,865 | 411 | 2,309 |
+| low_input | 3 | 618 (ff_cold) | 1,738 | 1,360,495 | 328 | 1,099, and zero_return 1,404 |
+| linearity | 5 | 294 (tt) | 1,375 | 1,009,632 | 243 | 1,523 |
+| model | 5 | 211 (ff_cold) | 828 | 1,056,023 | 140 | 983 |
+| loop | 5 | 143 (ff_cold) | 555 | 391,378 | 94 | 755 |
+| flow | 1 | 172 | 172 | | | 167 |
+| jitter | 5 | 29 (ff_cold) | 128 | 351,340 | 21 | 821 |
+| logic | 1 | 19 | 19 | | | |
+| opamp | 5 | 5 (ss_hot) | 11 | (AC only) | | |
+| total | | | 13,202 | 10,340,767 | 2,362 | 17,020 |
 
-The whole `.ci/run` took 49 minutes for commit 52ed15b and 68 minutes for commit e2f481c, against the target of 35 and the aim of 30, which stays in `signoff/pending` as bench_runtime. The signoff spec phase of the IP took 40 minutes (2,372 s) and 57 minutes (3,398 s), and its planted faults 317 s and 357 s; the two drawn cells' configurations ran before them. Both runs simulated the same benches with nothing else on the machine, and the benches of commit a3a650a took 60.5 minutes, so the machine's own speed moves the total by more than a third from run to run. The code search inside each deck's own transient, the shorter loop bench, the jitter deck's search on KLU and the mismatch deck's looser tolerance cut the fixed-code benches, but the slow mode's held balance adds 65 us to every fullscale corner and 25 us to every startup corner, and the 30 mismatch samples alone are 5,100 to 7,100 s of simulation. Signoff starts the benches in the order of the specification's rows, so low_input and zero_return, whose rows are the project's own, start last. The attempts and their figures are in the note on the CI run time.
+The sum fell by 22% and the device evaluations by about 17% (the run of 3990d73 took 10.8 million iterations over about 265 MOS devices, about 2,860 million, without the jitter deck's search and the model's earlier transients, which printed none). The whole `.ci/run` took 42 minutes, against 47.6 for commit 3990d73; the signoff spec phase of the IP took 2,023 s and its planted faults 267 s, after the two drawn cells' configurations. A run of commit d420fde, with the same decks except a mismatch run 3 us longer, summed 12,641 s and took 40 minutes, and the startup bench alone, unchanged, took 2,790 s there against 2,971 s here, so the machine's own speed still moves the sum by about 5%. The sum misses the target of 11,000 s and `.ci/run` the target of 35 minutes; both stay in `signoff/pending` as bench_runtime. On 2 cores of the same machine the bench runs alone would take about 110 minutes, and with the planted faults' reruns (about 870 CPU-s), the drawn core's own bench (about 400 CPU-s) and the rest of `.ci/run` about 122 minutes, just past CI's 120; on the machine that ran the same decks 1.45 times as long it would be about 178 minutes. The startup bench is the largest single cost left after the mismatch samples: its clock's edges double the time points until DONE, its start cannot be shared, and its slowest corner took 655 s against its 8-minute budget (startup_runtime in the pending list). Signoff starts the benches in the order of the locked rows, so low_input, whose rows are the project's own, starts last. The cuts, each confirmed on a single run with its figures and Newton iterations, and the attempts that were not kept are in the note on the CI run time.
 
 ## Use
 
@@ -153,10 +154,10 @@ Other tools used where they lie on the machine: ngspice 45 with the kit's OSDI m
 | `rtl/` | calibration logic and its d_cosim wrapper |
 | `model/` | real-number model of the oscillator and its loop, its testbenches, the tt parameter set and the records' make targets |
 | `tb/` | the calibration logic's testbench around the model, and its reset test |
-| `benches/` | ngspice decks and their fixtures, the model bench's block decks in `benches/model/` |
+| `benches/` | ngspice decks and their fixtures, the model bench's block decks in `benches/model/`, and `slow_start.inc`, written by `make slow-start` from a settled run |
 | `fenrampvfc/` | measurement code, post-processing of the benches, the model bench, the flow's report reader, sizing tables, datasheet table and curves |
 | `layout/` | gdstk script of the drawn core, the rule script, the finger merge of the extracted netlist, the plot |
 | `flow/` | OpenROAD flow script, configuration and constraints of the calibration logic, and the build of the co-simulation library |
-| `signoff/` | configurations (the whole IP, the drawn core, the drawn op-amp), the copied limits, `pending` |
+| `signoff/` | configurations (the whole IP, the drawn core, the drawn op-amp), the copied limits, the project's own rows, `pending` |
 | `doc/` | datasheet, design review, model, layout, crossings, design failure notes |
 | `tests/` | unit tests, `cases/` (rule-check cases written by a generator, model and logic parameter sets), `faults/` (planted faults) |
