@@ -120,7 +120,7 @@ The sign-off is budgeted by the sum of its bench runs, since CI may run on a mac
 | opamp | 5 | 5 (ss_hot) | 11 | (AC only) | | |
 | total | | | 13,202 | 10,340,767 | 2,362 | 17,020 |
 
-The sum fell by 22% and the device evaluations by about 17% (the run of 3990d73 took 10.8 million iterations over about 265 MOS devices, about 2,860 million, without the jitter deck's search and the model's earlier transients, which printed none). The whole `.ci/run` took 42 minutes, against 47.6 for commit 3990d73; the signoff spec phase of the IP took 2,023 s and its planted faults 267 s, after the two drawn cells' configurations. A run of commit d420fde, with the same decks except a mismatch run 3 us longer, summed 12,641 s and took 40 minutes, and the startup bench alone, unchanged, took 2,790 s there against 2,971 s here, so the machine's own speed still moves the sum by about 5%. The sum misses the target of 11,000 s and `.ci/run` the target of 35 minutes; both stay in `signoff/pending` as bench_runtime. On 2 cores of the same machine the bench runs alone would take about 110 minutes, and with the planted faults' reruns (about 870 CPU-s), the drawn core's own bench (about 400 CPU-s) and the rest of `.ci/run` about 122 minutes, just past CI's 120; on the machine that ran the same decks 1.45 times as long it would be about 178 minutes. The startup bench is the largest single cost left after the mismatch samples: its clock's edges double the time points until DONE, its start cannot be shared, and its slowest corner took 655 s against its 8-minute budget (startup_runtime in the pending list). Signoff starts the benches in the order of the locked rows, so low_input, whose rows are the project's own, starts last. The cuts, each confirmed on a single run with its figures and Newton iterations, and the attempts that were not kept are in the note on the CI run time.
+The sum fell by 22% and the device evaluations by about 17% (the run of 3990d73 took 10.8 million iterations over about 265 MOS devices, about 2,860 million, without the jitter deck's search and the model's earlier transients, which printed none). The whole `.ci/run` took 42 minutes, against 47.6 for commit 3990d73; the signoff spec phase of the IP took 2,023 s and its planted faults 267 s, after the two drawn cells' configurations. A run of commit d420fde, with the same decks except the mismatch deck (3 us longer, its second shift at 9 us), summed 12,641 s and took 40 minutes, and the startup bench alone, unchanged, took 2,790 s there against 2,971 s here, so the machine's own speed still moves the sum by about 6%. The sum misses the target of 11,000 s and `.ci/run` the target of 35 minutes; both stay in `signoff/pending` as bench_runtime. On 2 cores of the same machine the bench runs alone would take about 110 minutes, and with the planted faults' reruns (about 870 CPU-s), the drawn core's own bench (about 400 CPU-s) and the rest of `.ci/run` about 122 minutes, just past CI's 120; on the machine that ran the same decks 1.45 times as long it would be about 178 minutes. The startup bench is the largest single cost left after the mismatch samples: its clock's edges double the time points until DONE, its start cannot be shared, and its slowest corner took 655 s against its 8-minute budget (startup_runtime in the pending list). Signoff starts the benches in the order of the locked rows, so low_input, whose rows are the project's own, starts last. The cuts, each confirmed on a single run with its figures and Newton iterations, and the attempts that were not kept are in the note on the CI run time.
 
 ## Use
 
