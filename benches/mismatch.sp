@@ -19,6 +19,7 @@ Xload fout_load fout vddl 0 sg13g2_buf_1
 * the hold is then shifted twice on the sample's own mean to mean_target, near that balance, so that the
 * held current is read over a few millivolts only; at another corner both levels come from the fullscale
 * bench there (vd_slow_mv less vmid_offset_mv, and mean_slow_mv)
+* vd_per_mean: at tt, vd held 10.0 mV apart moved the mean by 9.6 mV (two single runs without mismatch)
 .param vd_offset=0.095 mean_target=0.0105 vd_per_mean=1.05
 Vhold_level hold_start vmid pwl(0 0 1u {vd_offset})
 Vhold_shift hold_level hold_start 0

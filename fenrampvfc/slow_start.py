@@ -27,15 +27,8 @@ STACK_OHM = 10e3
 def settled_levels(times, vectors):
     """Each node's mean over the last whole periods, and the supply's."""
     vdd = float(np.median(vectors["vdd"][times > times[-1] / 2]))
-    edges = measure.crossings(times, vectors["fout_h"], vdd / 2, "rise")
-    if len(edges) < PERIODS + 1:
-        raise MeasurementError(f"{len(edges)} rising edges, {PERIODS + 1} needed")
-    window = (edges[-PERIODS - 1], edges[-1])
-    inside = (times >= window[0]) & (times <= window[1])
-    levels = {}
-    for node in ["vdd"] + NODES:
-        levels[node] = float(np.trapezoid(vectors[node][inside], times[inside]) / (window[1] - window[0]))
-    return levels
+    edges = measure.last_period_edges(times, vectors["fout_h"], vdd / 2, np.inf, PERIODS)
+    return {node: measure.interval_mean(times, vectors[node], edges[0], edges[-1]) for node in ["vdd"] + NODES}
 
 
 def include_text(levels, source):
