@@ -166,6 +166,16 @@ def window_weight(frequencies, period):
     return np.where(frequencies * period > 3.0, 2.0, weight)
 
 
+def reversal_weight(frequencies, period):
+    """|1 - 2 exp(-j pi f T) + exp(-j 2 pi f T)|^2 = 16 sin^4(pi f T/2), the weight of the second
+    difference over one period of the triangle, averaged to 6 where it ripples faster than the grid.
+
+    The switch lies at f T = 4, a zero of the weight, where its integral from zero equals 6 f."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    weight = 16.0 * np.sin(math.pi * frequencies * period / 2) ** 4
+    return np.where(frequencies * period > 4.0, 6.0, weight)
+
+
 def _spectrum(frequencies, density, start):
     frequencies = np.asarray(frequencies, dtype=float)
     density = np.asarray(density, dtype=float)
@@ -184,13 +194,15 @@ def _spectrum(frequencies, density, start):
 
 
 def held_ramp_rms(frequencies, voltage_density, period, start=None):
-    """RMS change of a held integrator output over one period.
+    """RMS of the held integrator output's share in one period of the triangle, in volts at TRI.
 
     voltage_density is the output noise (V^2/Hz, one-sided) of the integrator with its ramp frozen.
-    Its noise current i gives v = i/(j 2 pi f C), and the charge that i adds over a period T has
-    the transfer |1 - exp(-j 2 pi f T)| / (2 pi f), so the weight on v's density is 4 sin^2(pi f T)."""
+    Each ramp starts where the last reversal left it, so with v(t) that noise the period between
+    like edges carries v(t0) - 2 v(t0 + T/2) + v(t0 + T) over the slope, and the weight on v's density
+    is 16 sin^4(pi f T/2), 6 on average for noise that ripples faster than 1/T. For white current
+    into C1 (a random walk in v) it gives S T / (2 C^2)."""
     frequencies, density = _spectrum(frequencies, voltage_density, start)
-    integrand = density * window_weight(frequencies, period)
+    integrand = density * reversal_weight(frequencies, period)
     return math.sqrt(np.trapezoid(integrand, frequencies))
 
 
@@ -210,12 +222,16 @@ def spot_rms(frequencies, voltage_density, start=None):
 
 
 def cycle_jitter(ramp_rms, node_rms, node_gain, slope):
-    """Cycle jitter from the integrator's windowed noise and node X's noise at two crossings.
+    """Cycle jitter (s) of a full period between like edges.
 
-    node_gain refers node X's noise to the triangle (1 + R5/R6)."""
+    ramp_rms is held_ramp_rms at the period. node_rms is node X's own noise at its threshold and
+    node_gain refers it to the triangle (1 + R5/R6). A period holds three reversals, n0 and n2 at one
+    threshold and n1 at the other, and their noise enters as 2 n1 - n0 - n2: for noise independent
+    from one reversal to the next and alike at both thresholds that is sqrt(6) times its rms. This is
+    the bound for uncorrelated noise; noise slower than half a period cancels in part."""
     if slope <= 0:
         raise MeasurementError("ramp slope must be positive")
-    total = math.sqrt(ramp_rms ** 2 + 2 * (node_gain * node_rms) ** 2)
+    total = math.sqrt(ramp_rms ** 2 + 6 * (node_gain * node_rms) ** 2)
     return total / slope
 
 

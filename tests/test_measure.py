@@ -97,6 +97,32 @@ def test_white_current_noise_window():
     assert measure.held_ramp_rms(frequencies, held, period) == pytest.approx(expected, rel=0.02)
 
 
+def test_flat_ramp_noise_over_three_reversals():
+    # flat density S up to B far above 1/T: the period's second difference v(t0) - 2 v(t0 + T/2) + v(t0 + T)
+    # has the variance (1 + 4 + 1) S B, since the three samples are independent
+    density = 1e-14
+    period = 1e-6
+    bandwidth = 1e9
+    frequencies = np.logspace(0, 10, 10 * 400 + 1)
+    held = np.where(frequencies <= bandwidth, density, 0.0)
+    got = measure.held_ramp_rms(frequencies, held, period)
+    assert got == pytest.approx(math.sqrt(6 * density * bandwidth), rel=0.02)
+
+
+def test_flat_ramp_noise_below_the_period():
+    # flat density S up to B = 2.5/T, where the weight 16 sin^4(pi f T/2) ripples and is integrated
+    # point by point: its integral from 0 to B is 6 B - 8 sin(pi B T)/(pi T) + sin(2 pi B T)/(pi T)
+    density = 1e-14
+    period = 1e-6
+    bandwidth = 2.5 / period
+    frequencies = np.linspace(0, 3 / period, 30001)[1:]
+    held = np.where(frequencies <= bandwidth, density, 0.0)
+    weight = (6 * bandwidth - 8 * math.sin(math.pi * bandwidth * period) / (math.pi * period)
+              + math.sin(2 * math.pi * bandwidth * period) / (math.pi * period))
+    got = measure.held_ramp_rms(frequencies, held, period)
+    assert got == pytest.approx(math.sqrt(density * weight), rel=0.01)
+
+
 def test_window_removes_sweep_start():
     frequencies = np.logspace(2, 12, 10 * 400 + 1)
     held = 4e-25 / (2 * math.pi * frequencies * 2.5e-12) ** 2
@@ -115,9 +141,30 @@ def test_spectrum_garbled():
         measure.held_ramp_rms([1, 2, 3], [1, 1, 1], 1e-6, start=10)
 
 
+def test_cycle_jitter_independent_thresholds():
+    # independent threshold noise sigma (referred to the triangle) at the three reversals of a period
+    # enters as 2 n1 - n0 - n2, whose variance is 6 sigma^2
+    sigma = 0.4e-3
+    slope = 3.3e6
+    assert measure.cycle_jitter(0.0, sigma / 1.5, 1.5, slope) == pytest.approx(
+        math.sqrt(6) * sigma / slope, rel=1e-9)
+
+
+def test_cycle_jitter_independent_thresholds_sampled():
+    # the same from samples: periods built from independent thresholds at their reversals
+    rng = np.random.default_rng(22)
+    sigma = 0.4e-3
+    slope = 3.3e6
+    thresholds = rng.normal(0.0, sigma, 2 * 20000 + 1)
+    lower, upper = thresholds[0::2], thresholds[1::2]
+    periods = (2 * upper - lower[:-1] - lower[1:]) / slope
+    expected = measure.cycle_jitter(0.0, sigma, 1.0, slope)
+    assert np.std(periods) == pytest.approx(expected, rel=0.02)
+
+
 def test_cycle_jitter():
     got = measure.cycle_jitter(0.2e-3, 0.4e-3, 1.5, 3.3e6)
-    assert got == pytest.approx(math.sqrt(0.04e-6 + 2 * 0.36e-6) / 3.3e6, rel=1e-9)
+    assert got == pytest.approx(math.sqrt(0.04e-6 + 6 * 0.36e-6) / 3.3e6, rel=1e-9)
     with pytest.raises(MeasurementError):
         measure.cycle_jitter(1e-3, 1e-3, 1.5, -3.3e6)
 

@@ -297,7 +297,8 @@ def test_jitter_known(tmp_path, monkeypatch, capsys):
     assert got["ramp_noise_mv"] == pytest.approx(ramp * 1e3, rel=0.02)
     assert got["node_coupling"] == pytest.approx(0.6673, rel=1e-3)
     assert got["node_noise_mv"] == pytest.approx(spot / 0.6673 * 1e3, rel=0.02)
-    expected = math.sqrt(ramp ** 2 + 2 * (spot / 0.6673) ** 2) / 3.3e6
+    # the random walk of white current into C1 and independent noise of node X at three reversals
+    expected = math.sqrt(ramp ** 2 + 6 * (spot / 0.6673) ** 2) / 3.3e6
     assert got["jitter_ps"] == pytest.approx(expected * 1e12, rel=0.02)
     assert got["jitter_start_shift_pct"] < 2
 
