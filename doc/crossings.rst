@@ -64,9 +64,9 @@ Every run is one ``signoff sim`` call with its own output folder:
 Results
 -------
 
-The benches have changed since these runs: the fixed-code benches raise DONE at 40 us, search the code inside their own transient, and the fullscale and startup benches hold VD for the slow mode's balance (see the note on the slow mode's balance). The crossings were not run again on them.
+The benches have changed since these runs: the fixed-code benches raise DONE at 40 us, search the code inside their own transient, and the fullscale and startup benches hold VD for the slow mode's balance (see the note on the slow mode's balance). The crossings were not run again on them, except the jitter bench, run again on commit 49e0b5e at every crossing after its estimate was taken over the three reversals of a period (see the note on the jitter estimate).
 
-Every figure below comes from the run above with BENCH from the first column and CORNER from the column heading, on the circuit of commit 56f46fa (KLU, VE's trunk moved away from SW), written into the table by ``python3 -m fenrampvfc.crossings build/crossings COMMIT doc/crossings_table.rst``. The loop at ss_bcs_cold was run again on commit a64e4ed, after the mode flip-flop's fix, because it stopped there before (see the note on the mode flip-flop). The source column gives what was simulated for the cells under test: the extracted core is the drawn ``vfc_oscillator`` from its extracted netlist, with the schematics of the cells around it.
+Every figure below comes from the run above with BENCH from the first column and CORNER from the column heading, on the circuit of commit 56f46fa (KLU, VE's trunk moved away from SW), written into the table by ``python3 -m fenrampvfc.crossings build/crossings COMMIT doc/crossings_table.rst``. The loop at ss_bcs_cold was run again on commit a64e4ed, after the mode flip-flop's fix, because it stopped there before (see the note on the mode flip-flop). The jitter rows come from runs on commit 49e0b5e, written into the table by ``python3 -m fenrampvfc.crossings --update jitter build/crossings 49e0b5e doc/crossings_table.rst``; their threshold term is the bound for noise independent from one reversal to the next. The source column gives what was simulated for the cells under test: the extracted core is the drawn ``vfc_oscillator`` from its extracted netlist, with the schematics of the cells around it.
 
 .. include:: crossings_table.rst
 

@@ -94,7 +94,7 @@ A source resistance Rs on VIN that VFS does not share reads as a gain error of R
 Characteristics
 ---------------
 
-The table gives every row of the specification and of the project's own configuration, with its limit and its figure at each corner. Corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C, fast passives) and sf_cold (3.0 V, -40 C, typical passives); the ss corners take the slow passives. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted layout. The compensation loop, bias and level shifters are not drawn and are simulated from their schematics with estimated wire loads. An empty cell is a corner that the row is not judged at. The figures come from ``.ci/run`` on a clean clone of commit 89038a7, which met every row and ended SIGNOFF PASS. The triangle's mean is judged where the slow mode settles: mean_settling against the slow mode's balance at the corner, and the mismatch row at each sample's balance, both found with VD held by the testbench.
+The table gives every row of the specification and of the project's own configuration, with its limit and its figure at each corner. Corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C, fast passives) and sf_cold (3.0 V, -40 C, typical passives); the ss corners take the slow passives. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted layout. The compensation loop, bias and level shifters are not drawn and are simulated from their schematics with estimated wire loads. An empty cell is a corner that the row is not judged at. The figures come from ``.ci/run`` on a clean clone of commit 89038a7, which met every row and ended SIGNOFF PASS, except the jitter row, which comes from ``signoff sim signoff/fenrampvfc.toml jitter --corner CORNER`` on commit 49e0b5e at each corner. Its noise analyses take the extracted op-amp with the ramp, trim array and Schmitt trigger from their schematics. A full-scale period holds three reversals, so the held integrator's noise is weighted by its second difference over the period, 16 sin⁴(π f T/2), and the threshold noise of node X enters as √6 times its rms: the bound for noise independent from one reversal to the next, within 0.03 % of the stationary second difference at every corner, since under 0.6 % of that noise's power lies below 1 MHz. The triangle's mean is judged where the slow mode settles: mean_settling against the slow mode's balance at the corner, and the mismatch row at each sample's balance, both found with VD held by the testbench.
 
 .. include:: datasheet_rows.rst
 

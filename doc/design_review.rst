@@ -44,9 +44,14 @@ Before design work the architecture was checked for faults that a concrete case 
      - CI: unity-gain frequency 114 MHz (ss_hot) to 186 MHz (ss_cold), phase margin 49.9 to 66.3 deg, drawn op-amp extracted; td 1.6 to 4.0 ns
    * - The jitter estimate of a frozen ramp depends on where the noise sweep starts, 630 ps from 1 kHz and 980 ps with a 100 MOhm hold resistor.
      - medium
-     - The held integrator's noise is weighted by the window of one period, 4 sin²(π f T), and node X's own noise is added at two crossings. The estimate must move by under 10% when the sweep start moves from 100 Hz to 10 kHz.
-     - jitter bench (jitter_start_shift_pct); unit test with white noise that expects √(S·T/2)/C
-     - CI: 179 to 259 ps (limit 500 ps); moving the sweep start from 100 Hz to 10 kHz moves the estimate by 0.31 to 0.49%; the white-noise unit test passes in make unit
+     - The held integrator's noise is weighted by its second difference over one period, 16 sin⁴(π f T/2), and node X's own noise is added at the period's three reversals, √6 times its rms. The estimate must move by under 10% when the sweep start moves from 100 Hz to 10 kHz.
+     - jitter bench (jitter_start_shift_pct); unit tests with white current into C1 that expects √(S·T/2)/C, flat noise that expects √(6·S·B) and independent thresholds that expect √6·σ
+     - ``signoff sim`` of the jitter bench on commit 49e0b5e at each corner: 301 to 427 ps (limit 500 ps); moving the sweep start from 100 Hz to 10 kHz moves the estimate by under 0.002%; the unit tests pass in make unit
+   * - The estimate took one ramp between two crossings, but a period holds three reversals: 213 against 356 ps at tt.
+     - medium
+     - Second-difference weighting over the period; threshold noise at three reversals (√6σ).
+     - unit tests with known answers
+     - row above
    * - An up-shifter sized to flip at ss_cold sticks at sf_cold, where the cross-coupled PMOS is 1.5 times stronger.
      - medium
      - Pull-downs of W 2u, 2.5 times the width that flips at the worse of sf_cold and ss_cold (ss_cold here), with VDDL at 1.08 V.

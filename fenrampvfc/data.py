@@ -1,6 +1,7 @@
 """Reading what the benches write."""
 
 import os
+import sys
 
 import numpy as np
 
@@ -59,3 +60,42 @@ def list_table(comment, rows, widths=None):
         text.append("   * - " + (row[0] or " "))
         text += ["     - " + (cell or " ") for cell in row[1:]]
     return "\n".join(text) + "\n"
+
+
+def read_list_table(path):
+    """The comment and rows (header first) of a list-table that list_table wrote; blank cells read ""."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines or not lines[0].startswith(".. ") or lines[0].startswith(".. list-table::"):
+        raise MeasurementError(f"{path}: no comment line above the table")
+    rows = []
+    for line in lines[1:]:
+        if line.startswith("   * - "):
+            rows.append([line[len("   * - "):]])
+        elif line.startswith("     - ") and rows:
+            rows[-1].append(line[len("     - "):])
+        elif line.strip() and not line.startswith((".. list-table::", "   :")):
+            raise MeasurementError(f"{path}: unparsed line: {line}")
+    rows = [[cell.strip() for cell in row] for row in rows]
+    if not rows or any(len(row) != len(rows[0]) for row in rows):
+        raise MeasurementError(f"{path}: rows differ in length from the header")
+    return lines[0][3:], rows
+
+
+def write_command(program, usage, choose):
+    """Write the text that choose() gives to its output file: choose returns (text, output), or None
+    for arguments it does not take (exit 2, with the usage); a MeasurementError exits 1 and writes nothing."""
+    try:
+        chosen = choose()
+    except MeasurementError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    if chosen is None:
+        print(usage.strip(), file=sys.stderr)
+        return 2
+    text, output = chosen
+    with open(output, "w") as handle:
+        handle.write(text)
+    return 0

@@ -56,6 +56,8 @@ C2 is preset only while EN is low, and a preset while VDD is still down leaves C
 
 Figures from `.ci/run` on a clean clone of commit 89038a7 with an empty HOME (26 December 2026, 15:11 to 15:54 UTC, with nothing else on the machine), which met every row, caught both planted faults of the configuration and ended SIGNOFF PASS for the IP and for both drawn cells. The drawn core (op-amp, ramp resistors and switch, trim array, Schmitt trigger with M4) is simulated from its extracted netlist. The compensation loop, the bias, the level shifters and the kit cells are schematic, since they are not drawn. Worst is the corner value nearest its limit over tt, ss_hot, ss_cold, ff_cold and sf_cold. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
+The jitter row comes from `signoff sim signoff/fenrampvfc.toml jitter --corner CORNER` on commit 49e0b5e at each of the five corners (27 December 2026), with the estimate taken over the three reversals of a full-scale period; its noise analyses take the extracted op-amp with the ramp, trim array and Schmitt trigger from their schematics, and the code search takes the extracted core. The threshold noise of node X enters as √6 times its rms, the bound for noise independent from one reversal to the next, which lies within 0.03 % of the same noise taken as stationary through the second difference, since under 0.6 % of its power lies below 1 MHz at every corner.
+
 | Row | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
 | fs_frequency | 0.98 to 1.02 MHz | 1.0122 MHz | 1.0158 MHz (ff_cold) | startup, logic co-simulated |
@@ -66,7 +68,7 @@ Figures from `.ci/run` on a clean clone of commit 89038a7 with an empty HOME (26
 | inl | at most 0.5 %FS | 0.134 %FS | 0.163 %FS (ss_hot) | linearity, calibrated code |
 | duty_cycle | 48 to 52 % | 49.38 % | 49.15 % (ss_hot) | fullscale, calibrated code |
 | supply_current | at most 1 mA | 0.364 mA | (tt only) | fullscale, calibrated code |
-| jitter | at most 500 ps | 213 ps | 259 ps (ss_hot) | jitter, estimate from .noise |
+| jitter | at most 500 ps | 356 ps | 427 ps (ss_hot) | jitter, estimate from .noise; single runs on commit 49e0b5e (above) |
 | mean_offset | -20 to 20 mV, 3 sigma | 4.0 to 15.3 mV | (tt, 30 samples) | mismatch, the slow mode's settled balance |
 | opamp_stability | at least 45 deg | 64.0 deg | 49.9 deg (ss_cold) | opamp, drawn op-amp extracted |
 | loop_stability | at least 45 deg | 75.0 deg | 74.2 deg (ss_cold) | loop, fast mode |
