@@ -15,7 +15,7 @@ The fault was found by analysis of the formula and filed as an issue, with its o
 
 Tests first: known answers that the old code got wrong, run against it with ``python3 -m pytest tests/test_measure.py tests/test_post.py``. Flat held-ramp noise of density S up to B far above 1/T expects √(6·S·B) and read 4.48 against 7.75 mV; flat noise up to 2.5/T expects the closed-form integral of the weight, 6 B − 8 sin(π B T)/(π T) + sin(2π B T)/(π T) times S, and read 0.224 against 0.353 mV; independent threshold noise σ expects √6·σ/s and read 171 against 297 ps, and 20,000 periods built from independent thresholds gave a spread of 296 ps; the post's known jitter case read 83.9 against 123.7 ps. Six tests failed, and the random-walk case passed.
 
-Fix: ``held_ramp_rms`` weights by 16 sin⁴(π f T/2), exact up to f T = 4, a zero of the weight, and 6 above it, and ``cycle_jitter`` takes √6 times node X's noise (commit 49e0b5e). No circuit or deck changed. The threshold term is the bound for noise independent from one reversal to the next and alike at both thresholds. Weighting node X's own noise, taken as stationary, by the same second difference gives within 0.03 % of the bound at every corner, since under 0.6 % of its power lies below 1 MHz (computed from the spectra of the runs below).
+Fix: ``held_ramp_rms`` weights by 16 sin⁴(π f T/2), exact up to f T = 4, a zero of the weight, and 6 above it, and ``cycle_jitter`` takes √6 times node X's noise (commit 49e0b5e). ``charge_window_rms``, the same measurement from a current into a capacitor, which no bench calls, kept the one-period weight until it was made to go through ``held_ramp_rms``, so that the weight is written once. No circuit or deck changed. The threshold term is the bound for noise independent from one reversal to the next and alike at both thresholds. Weighting node X's own noise, taken as stationary, by the same second difference gives within 0.03 % of the bound at every corner, since under 0.6 % of its power lies below 1 MHz (computed from the spectra of the runs below).
 
 Runs after the fix, ``signoff sim signoff/fenrampvfc.toml jitter --corner CORNER`` on commit 49e0b5e (extracted op-amp with the ramp, trim array and Schmitt trigger from their schematics in the noise analyses, the extracted core in the code search):
 

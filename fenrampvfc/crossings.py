@@ -136,6 +136,9 @@ def update(folder, bench, commit, path):
     missing = [key for key in fresh if key not in keys]
     if missing:
         raise MeasurementError(f"{path}: no row {', '.join(missing)} to replace")
+    unmeasured = [key for key, row in fresh.items() if "not run" in row]
+    if unmeasured:
+        raise MeasurementError(f"a run of {bench} printed no figure for {', '.join(unmeasured)}")
     rows = [fresh.get(row[0], row) for row in rows]
     comment += f"; the {bench} rows from the runs of make crossings on commit {commit}"
     return list_table(comment, [HEADER] + rows, WIDTHS)

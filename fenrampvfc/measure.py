@@ -159,13 +159,6 @@ def inl_pct(fractions, frequencies):
     return float(100.0 * np.max(np.abs(residual)) / full_scale)
 
 
-def window_weight(frequencies, period):
-    """|1 - exp(-j 2 pi f T)|^2 = 4 sin^2(pi f T), averaged to 2 where it ripples faster than the grid."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    weight = 4.0 * np.sin(math.pi * frequencies * period) ** 2
-    return np.where(frequencies * period > 3.0, 2.0, weight)
-
-
 def reversal_weight(frequencies, period):
     """|1 - 2 exp(-j pi f T) + exp(-j 2 pi f T)|^2 = 16 sin^4(pi f T/2), the weight of the second
     difference over one period of the triangle, averaged to 6 where it ripples faster than the grid.
@@ -207,12 +200,10 @@ def held_ramp_rms(frequencies, voltage_density, period, start=None):
 
 
 def charge_window_rms(frequencies, current_density, period, capacitance, start=None):
-    """RMS voltage that a noise current (A^2/Hz, one-sided) puts on a capacitor over one period."""
+    """held_ramp_rms of the voltage that a noise current (A^2/Hz, one-sided) puts on a capacitor."""
     frequencies, density = _spectrum(frequencies, current_density, start)
-    omega = 2 * math.pi * frequencies
-    voltage = density / (omega * capacitance) ** 2
-    integrand = voltage * window_weight(frequencies, period)
-    return math.sqrt(np.trapezoid(integrand, frequencies))
+    voltage = density / (2 * math.pi * frequencies * capacitance) ** 2
+    return held_ramp_rms(frequencies, voltage, period)
 
 
 def spot_rms(frequencies, voltage_density, start=None):

@@ -80,3 +80,13 @@ def test_update_refuses_a_garbled_table(tmp_path):
     table.write_text(".. another table\n")
     with pytest.raises(MeasurementError):
         crossings.read_table(str(table))
+
+
+def test_update_needs_every_figure(tmp_path):
+    write_runs(tmp_path, "jitter", {"jitter_ps": 213.0, "jitter_start_shift_pct": 0.4})
+    table = tmp_path / "table.rst"
+    table.write_text(crossings.render(crossings.table(str(tmp_path)), "aaaaaaa"))
+    before = table.read_text()
+    write(tmp_path, "jitter-ss_bcs_cold.log", "jitter ss_bcs_cold: jitter_ps=300.0\nrow, met\n")
+    assert crossings.main(["crossings", "--update", "jitter", str(tmp_path), "bbbbbbb", str(table)]) == 1
+    assert table.read_text() == before
